@@ -1,0 +1,40 @@
+Pegarx supply rejection transient
+
+* corner, cells, trim code and timing
+.include setup.spice
+
+* supply with three 10 mV tones in series
+vsup supply_dc 0 {vdd}
+vtone1 supply_1 supply_dc sin(0 10m 10meg)
+vtone2 supply_2 supply_1 sin(0 10m 50meg)
+vtone3 vcc supply_2 sin(0 10m 200meg)
+ibench 0 iref 200u
+
+* trim pins through the bench's source resistance
+vtrim3 trim3_drive 0 {vdd*b3}
+rtrim3 trim3_drive trim3 1k
+vtrim2 trim2_drive 0 {vdd*b2}
+rtrim2 trim2_drive trim2 1k
+vtrim1 trim1_drive 0 {vdd*b1}
+rtrim1 trim1_drive trim1 1k
+vtrim0 trim0_drive 0 {vdd*b0}
+rtrim0 trim0_drive trim0 1k
+
+* RF off into 50 ohm, LO at 60 GHz from 50 ohm
+rrf rf_in 0 50
+vlo lo_drive 0 sin(0 {vlo} 60g)
+rlo lo_drive lo_in 50
+
+xdut rf_in lo_in iref trim3 trim2 trim1 trim0 if_p if_n vcc 0 pegarx
+
+* IF load
+rload if_p if_n 100
+cload_p if_p 0 0.3p
+cload_n if_n 0 0.3p
+
+.options method=gear reltol=1e-4
+.tran {tstep} {tstop} 0 {tstep}
+
+* saves, run and data files
+.include probes.spice
+.end

@@ -1,0 +1,1 @@
+"""Measurements, production trim and bench drivers for the Pegarx receiver."""

@@ -1,0 +1,84 @@
+"""Bench drivers that signoff runs as command benches."""
+
+import argparse
+import os
+import sys
+
+from . import spice, wrdata
+
+
+class Run:
+    """One corner or sample of a bench, as signoff sets it up."""
+
+    def __init__(self):
+        self.header = spice.environment("SIGNOFF_HEADER")
+        self.netlist = spice.environment("SIGNOFF_NETLIST")
+        self.folder = spice.environment("SIGNOFF_DIR")
+        self.corner = spice.environment("SIGNOFF_CORNER")
+        self.temp = float(spice.environment("SIGNOFF_TEMP"))
+        self.vdd = float(spice.environment("SIGNOFF_VDD"))
+        spice.prepare(self.folder)
+
+    def netlist_text(self):
+        parts = [self.netlist] + [os.path.join(spice.ROOT, parent) for parent in spice.PARENTS]
+        return "\n".join(open(path).read() for path in parts)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def conversion(run, options):
+    from . import conversion as bench, trim
+
+    code, residual = trim.search(run)
+    trimmed = bench.simulate(run, code, "trimmed")
+    untrimmed = bench.simulate(run, 8, "code8")
+    worst = max(trimmed, untrimmed, key=lambda result: result["vce_max"])
+    print(f"conversion: {trimmed['devices']} npn13G2 scanned, largest VCE at {worst['vce_device']}")
+    figure("gain_db", trimmed["gain_db"])
+    figure("gain_untrimmed_db", untrimmed["gain_db"])
+    figure("trim_code", code)
+    figure("trim_residual_db", residual)
+    figure("supply_ma", trimmed["supply_ma"])
+    figure("vce_max", worst["vce_max"])
+    figure("conversion_cpu_s", trimmed["cpu_s"])
+
+
+def lna(run, options):
+    from . import lna as bench, trim
+
+    code, _ = trim.search(run)
+    figures = bench.measure(run, code)
+    figure("trim_code", code)
+    for name, value in figures.items():
+        figure(name, value)
+
+
+def psrr(run, options):
+    from . import psrr as bench, trim
+
+    code, _ = trim.search(run)
+    figures = bench.measure(run, code, options.step)
+    for name, value in figures.items():
+        figure(name, value)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["conversion", "lna", "psrr"])
+    parser.add_argument("--step", type=float, default=None, help="psrr: largest time step in s")
+    options = parser.parse_args(argv)
+    try:
+        run = Run()
+        print(f"{options.bench}: corner {run.corner}, {run.temp:g} C, {run.vdd:g} V, in {run.folder}",
+              flush=True)
+        globals()[options.bench](run, options)
+    except (spice.SimulationError, wrdata.DataError, ValueError) as error:
+        print(f"{options.bench}: failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,100 @@
+"""LNA S-parameters, stability at every code, and noise figure."""
+
+import os
+import re
+
+import numpy as np
+
+from . import noise, sparams, spice, wrdata
+from .conversion import code_bits
+
+F_START = 1e9
+F_STOP = 110e9
+POINTS = 219
+F_GAIN = 60e9
+BAND = (57e9, 64e9)
+S22_POINTS = (1e9, 10e9, 110e9)
+STAGE_NAMES = [f"S_{i}_{j}" for i in range(1, 5) for j in range(1, 5)]
+
+
+def code_loop(run, folder, probes, names, prefix):
+    # Set the trim pins for each code and sweep
+    lines = [".control"]
+    for code in range(16):
+        for bit, value in code_bits(code).items():
+            lines.append(f"alter vtrim{bit[1]} dc = {run.vdd * value}")
+        lines.append(f"sp lin {POINTS} {F_START} {F_STOP}")
+        lines.append(f"wrdata {prefix}_code{code}.txt " + " ".join(names))
+    lines.append(".endc")
+    with open(os.path.join(folder, probes), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def sweep(run, template, tag, names):
+    folder = run.folder
+    setup = spice.write_setup(folder, f"setup_{tag}.spice", run.header, run.netlist, {})
+    probes = f"probes_{tag}.spice"
+    deck = spice.deck(template, folder, f"{tag}.sp",
+                      {"setup.spice": os.path.basename(setup), "probes.spice": probes})
+    code_loop(run, folder, probes, names, tag)
+    print(f"lna: {tag}, 16 codes, running", flush=True)
+    _, cpu = spice.run(deck)
+    return cpu
+
+
+def measure(run, code):
+    figures = {}
+
+    # Whole LNA at every code
+    sweep(run, "lna_sparams.sp", "lna_sp", sparams.NAMES)
+    mu_by_code, s22_worst = {}, {f: 0.0 for f in S22_POINTS}
+    for each in range(16):
+        frequency, s = sparams.read(os.path.join(run.folder, f"lna_sp_code{each}.txt"),
+                                    F_START, F_STOP, POINTS)
+        mu = sparams.mu(s)
+        mu_by_code[each] = float(np.min(mu))
+        for f in S22_POINTS:
+            s22_worst[f] = max(s22_worst[f], float(abs(sparams.at(frequency, s[:, 1, 1], f))))
+        if each == code:
+            figures["s21_db"] = float(sparams.db(sparams.at(frequency, s[:, 1, 0], F_GAIN)))
+            figures["s11_db"] = float(np.max(sparams.db(sparams.band(frequency, s[:, 0, 0], *BAND))))
+    worst_code, worst_mu = sparams.worst(mu_by_code)
+    figures["mu_min"] = worst_mu
+    figures["mu_min_code"] = worst_code
+    for f, value in s22_worst.items():
+        figures[f"s22_{f / 1e9:g}ghz"] = value
+
+    # Each stage alone, cut at the interstage plane
+    sweep(run, "lna_stages.sp", "lna_stages", STAGE_NAMES)
+    stage_mu = {}
+    for each in range(16):
+        path = os.path.join(run.folder, f"lna_stages_code{each}.txt")
+        frequency, vectors = wrdata.read(path, STAGE_NAMES, complex_values=True, rows=POINTS)
+        s = np.empty((len(frequency), 4, 4), dtype=complex)
+        for name, values in vectors.items():
+            i, j = (int(index) - 1 for index in name.split("_")[1:])
+            s[:, i, j] = values
+        for stage, ports in ((1, (0, 1)), (2, (2, 3))):
+            stage_mu[(stage, each)] = float(np.min(sparams.mu(sparams.sub_two_port(s, *ports))))
+    (worst_stage, stage_code), worst_stage_mu = sparams.worst(stage_mu)
+    figures["stage_mu_min"] = worst_stage_mu
+    print(f"lna: least stage mu {worst_stage_mu:.3f} in stage {worst_stage} at code {stage_code}")
+
+    # Noise figure at the trimmed code
+    figures["nf_db"] = noise_figure(run, code)
+    return figures
+
+
+def noise_figure(run, code):
+    folder = run.folder
+    setup = spice.write_setup(folder, "setup_lna_noise.spice", run.header, run.netlist, code_bits(code))
+    deck = spice.deck("lna_noise.sp", folder, "lna_noise.sp", {"setup.spice": os.path.basename(setup)})
+    print(f"lna: noise at code {code}, running", flush=True)
+    text, _ = spice.run(deck)
+    found = {}
+    for name in ("onoise_spectrum", "onoise_rsource"):
+        values = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
+        if len(values) != 1:
+            raise wrdata.DataError(f"lna_noise: {name} printed {len(values)} times")
+        found[name] = float(values[0])
+    return noise.noise_figure_db(found["onoise_spectrum"], found["onoise_rsource"], run.temp)

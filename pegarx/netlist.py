@@ -1,0 +1,114 @@
+"""Walking a SPICE netlist for every npn13G2 and its terminal nodes."""
+
+import re
+
+DEVICE = re.compile(r"^npn13g2", re.IGNORECASE)
+
+
+class NetlistError(ValueError):
+    """A netlist that can't be walked."""
+
+
+def logical_lines(text):
+    # Join continuation lines and drop comments
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s;|\s\$\s", raw, maxsplit=1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise NetlistError(f"continuation with nothing to continue: {raw}")
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return [line.lower() for line in lines]
+
+
+def positional(tokens):
+    # Tokens before the first parameter assignment
+    words = []
+    for token in tokens:
+        if "=" in token or token == "params:":
+            break
+        words.append(token)
+    return words
+
+
+def parse(text):
+    """Return the subcircuits {name: (ports, lines)}, the top-level lines and the global nodes."""
+    subcircuits, top, globals_ = {}, [], {"0"}
+    current = None
+    for line in logical_lines(text):
+        tokens = re.sub(r"\s*=\s*", "=", line).split()
+        keyword = tokens[0]
+        if keyword == ".subckt":
+            words = positional(tokens[1:])
+            if current is not None or not words:
+                raise NetlistError(f"bad or nested .subckt: {line}")
+            current = words[0]
+            subcircuits[current] = (words[1:], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(".ends without .subckt")
+            current = None
+        elif keyword == ".global":
+            globals_.update(tokens[1:])
+        elif keyword.startswith("."):
+            continue
+        elif current is not None:
+            subcircuits[current][1].append(tokens)
+        else:
+            top.append(tokens)
+    if current is not None:
+        raise NetlistError(f".subckt {current} has no .ends")
+    return subcircuits, top, globals_
+
+
+def devices(text, top_instance):
+    """Every npn13G2 below the named top-level instance, as (path, collector, emitter)."""
+    subcircuits, top, globals_ = parse(text)
+    found = []
+
+    def walk(tokens, prefix, mapping):
+        name = tokens[0]
+        path = f"{prefix}.{name}" if prefix else name
+        words = positional(tokens)
+        if name.startswith("q"):
+            if len(words) < 5 or not DEVICE.match(words[-1]):
+                return
+            found.append((path, resolve(words[1], prefix, mapping), resolve(words[3], prefix, mapping)))
+            return
+        if not name.startswith("x"):
+            return
+        cell = words[-1]
+        nodes = words[1:-1]
+        if DEVICE.match(cell):
+            if len(nodes) < 3:
+                raise NetlistError(f"{path}: an npn13G2 needs collector, base and emitter")
+            found.append((path, resolve(nodes[0], prefix, mapping), resolve(nodes[2], prefix, mapping)))
+            return
+        if cell not in subcircuits:
+            return
+        ports, body = subcircuits[cell]
+        if len(ports) != len(nodes):
+            raise NetlistError(f"{path}: {len(nodes)} nodes for {len(ports)} ports of {cell}")
+        inner = {port: resolve(node, prefix, mapping) for port, node in zip(ports, nodes)}
+        for line in body:
+            walk(line, path, inner)
+
+    def resolve(node, prefix, mapping):
+        if node in globals_:
+            return node
+        if node in mapping:
+            return mapping[node]
+        return f"{prefix}.{node}" if prefix else node
+
+    matches = [tokens for tokens in top if tokens[0] == top_instance.lower()]
+    if len(matches) != 1:
+        raise NetlistError(f"top instance {top_instance} found {len(matches)} times")
+    walk(matches[0], "", {})
+    if not found:
+        raise NetlistError(f"no npn13G2 below {top_instance}")
+    return found
