@@ -54,7 +54,7 @@ rdcp np1 np2 {rdcp}
 rsp np2 p2 {rsp}
 lsp np2 p2 {lsp}
 
-* secondary halves
+* secondary halves, wound in one sense from s1 through ct to s2
 .param rdch = {2.3e9*lh}
 .param rsh = {(w0*lh/q - rdch)/0.9}
 .param lsh = {rsh/(2*3.14159265*20e9)}
@@ -63,10 +63,10 @@ ls1 s1 ns1 {lmh}
 rdc1 ns1 ns2 {rdch}
 rs1 ns2 ct {rsh}
 lk1 ns2 ct {lsh}
-ls2 s2 ns3 {lmh}
+ls2 ct ns3 {lmh}
 rdc2 ns3 ns4 {rdch}
-rs2 ns4 ct {rsh}
-lk2 ns4 ct {lsh}
+rs2 ns4 s2 {rsh}
+lk2 ns4 s2 {lsh}
 
 * coupling
 kp1 lpri ls1 {kh}

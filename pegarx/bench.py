@@ -67,7 +67,8 @@ def psrr(run, options):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["conversion", "lna", "psrr"])
-    parser.add_argument("--step", type=float, default=None, help="psrr: largest time step in s")
+    parser.add_argument("--step", type=float, default=float(os.environ.get("PEGARX_PSRR_STEP", 0)) or None,
+                        help="psrr: largest time step in s (default: the bench's own, or PEGARX_PSRR_STEP)")
     options = parser.parse_args(argv)
     try:
         run = Run()

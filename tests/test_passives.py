@@ -16,3 +16,10 @@ def test_coil_and_winding_q(ngspice):
     assert coil[-1].imag / (2 * np.pi * 60e9) == pytest.approx(100e-12, rel=0.05)
     assert coil[0].real == pytest.approx(0.23, rel=0.1)
     assert primary[-1].imag / primary[-1].real == pytest.approx(10, abs=0.5)
+
+
+def test_balun_halves_in_antiphase(ngspice):
+    print("balun secondary halves: equal and opposite")
+    _, folder = ngspice("balun_phase.sp")
+    _, ratio = wrdata.read(os.path.join(folder, "balun_phase.txt"), ["ratio"], complex_values=True, rows=3)
+    assert ratio["ratio"][-1] == pytest.approx(-1.0, abs=0.02)
