@@ -25,12 +25,12 @@ rload_lo ib_lo 0 14k
 rload_buf ib_buf 0 1.8k
 
 * ports 1 and 2 around stage 1, ports 3 and 4 around stage 2
-* The 1 F blocks keep the ports from shorting any bias at the plane.
+* The 1 F block keeps port 2 from shorting the stage-1 bias at the plane. is2
+* is the DC block's input and carries no bias.
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 plane_1 0 dc 0 ac 0 portnum 2 z0 50
 cblock_1 plane_1 is1 1
-vport3 plane_2 0 dc 0 ac 0 portnum 3 z0 50
-cblock_2 plane_2 is2 1
+vport3 is2 0 dc 0 ac 0 portnum 3 z0 50
 vport4 rf_out 0 dc 0 ac 0 portnum 4 z0 50
 xlna rf_in rf_out is1 is2 ib_lna1 ib_lna2 ib_cas vcc 0 lna_split
 

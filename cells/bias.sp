@@ -45,7 +45,7 @@ xclow plow vcc cap_cmim w=36u l=36u
 * The DAC diode carries I0 + code x ILSB, with I0 from 7 cells of 8 fingers
 * and ILSB from one cell of 3 fingers, so I0/ILSB = 56/3 = 18.67 and the
 * diode current is 70 + 3.75 x code uA (100 uA at code 8). The outputs copy
-* it 4 and 5.5 times, so ib_lna1 steps by 15 uA and ib_lna2 by 20.6 uA.
+* it 3.15 and 4.4 times, so ib_lna1 steps by 11.8 uA and ib_lna2 by 16.5 uA.
 * Change the range through the I0 cell count or fingers, and the step
 * through the unit fingers. Each cell has its own series switch, 1u wide per
 * sink finger at l = 0.5u, so every cell drops the same 15 mV and sees the
@@ -108,10 +108,10 @@ xswitch_b3u7 dac_diode trim3 b3u7 gnd sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=
 * DAC diode and LNA outputs
 * 4 fingers of 10u/1u at 25 uA/finger (code 8), as in the main family
 xdiode_dac dac_diode dac_diode vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* 16 fingers, 4 x diode for 400 uA at code 8
-xout_lna1 ib_lna1 pdac vcc vcc sg13_hv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-* 22 fingers, 5.5 x diode for 550 uA at code 8
-xout_lna2 ib_lna2 pdac vcc vcc sg13_hv_pmos w=220u l=1u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u
+* 14 fingers of 9 um, 3.15 x diode for 315 uA at code 8
+xout_lna1 ib_lna1 pdac vcc vcc sg13_hv_pmos w=126u l=1u ng=14 as=26.64p ad=23.94p ps=149.9u pd=131.3u
+* 16 fingers of 11 um, 4.4 x diode for 440 uA at code 8
+xout_lna2 ib_lna2 pdac vcc vcc sg13_hv_pmos w=176u l=1u ng=16 as=36.74p ad=33.44p ps=204.7u pd=182.1u
 * gate line filter as for the main family
 xrdac dac_diode pdac gnd rsil w=0.5u l=1427u
 xcdac pdac vcc cap_cmim w=36u l=36u

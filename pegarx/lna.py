@@ -30,9 +30,9 @@ def code_loop(run, folder, probes, names, prefix):
         handle.write("\n".join(lines) + "\n")
 
 
-def sweep(run, template, tag, names):
+def sweep(run, template, tag, names, params=None):
     folder = run.folder
-    setup = spice.write_setup(folder, f"setup_{tag}.spice", run.header, run.netlist, {})
+    setup = spice.write_setup(folder, f"setup_{tag}.spice", run.header, run.netlist, params or {})
     probes = f"probes_{tag}.spice"
     deck = spice.deck(template, folder, f"{tag}.sp",
                       {"setup.spice": os.path.basename(setup), "probes.spice": probes})
@@ -46,13 +46,12 @@ def measure(run, code):
     figures = {}
 
     # Whole LNA at every code
-    sweep(run, "lna_sparams.sp", "lna_sp", sparams.NAMES)
+    sweep(run, "lna_sparams.sp", "lna_sp", sparams.NAMES, {"lscale": 1})
     mu_by_code, s22_worst = {}, {f: 0.0 for f in S22_POINTS}
     for each in range(16):
         frequency, s = sparams.read(os.path.join(run.folder, f"lna_sp_code{each}.txt"),
                                     F_START, F_STOP, POINTS)
-        mu = sparams.mu(s)
-        mu_by_code[each] = float(np.min(mu))
+        mu_by_code[each] = float(np.min(sparams.mu(s)))
         for f in S22_POINTS:
             s22_worst[f] = max(s22_worst[f], float(abs(sparams.at(frequency, s[:, 1, 1], f))))
         if each == code:
@@ -63,6 +62,14 @@ def measure(run, code):
     figures["mu_min_code"] = worst_code
     for f, value in s22_worst.items():
         figures[f"s22_{f / 1e9:g}ghz"] = value
+
+    # Margin against layout inductance: every line doubled
+    sweep(run, "lna_sparams.sp", "lna_sp_lines2x", sparams.NAMES, {"lscale": 2})
+    doubled = {}
+    for each in range(16):
+        _, s = sparams.read(os.path.join(run.folder, f"lna_sp_lines2x_code{each}.txt"), F_START, F_STOP, POINTS)
+        doubled[each] = float(np.min(sparams.mu(s)))
+    figures["mu_min_lines2x"] = sparams.worst(doubled)[1]
 
     # Each stage alone, cut at the interstage plane
     sweep(run, "lna_stages.sp", "lna_stages", STAGE_NAMES)

@@ -46,8 +46,8 @@ xbuf_ref buf_ref buf_ref 0 0 sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=
 .control
 set numdgt=4
 let nominal = vector(6)
-let nominal[0] = 400u
-let nominal[1] = 550u
+let nominal[0] = 315u
+let nominal[1] = 440u
 let nominal[2] = 100u
 let nominal[3] = 300u
 let nominal[4] = 100u

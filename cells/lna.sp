@@ -1,0 +1,38 @@
+* LNA with its matching networks
+
+* Lines are the estimated drawn lengths from the core's edge to each coil, in um.
+* lscale multiplies every line inductance, for the margin check against layout.
+.subckt lna_split rf_in rf_out is1 is2 ib_lna1 ib_lna2 ib_cas vcc gnd params: lscale=1
+xcore pad_in match_in b1 e1 c1 vd1 is2 e2 c2 vd2 pad_out damp trap ib_lna1 ib_lna2 ib_cas vcc gnd
++ lna_core
+
+* input match
+xw_in rf_in pad_in line len=30 w=4 lscale={lscale}
+xw_base_a match_in base_a line len=15 w=4 lscale={lscale}
+xl_base base_a base_b gnd coil l=40p
+xw_base_b base_b b1 line len=15 w=4 lscale={lscale}
+xw_emit1 e1 emit1 line len=10 w=4 lscale={lscale}
+xl_emit1 emit1 gnd gnd coil l=45p
+
+* interstage
+* The cut is at the interstage DC block. is1 is the stage-1 load tap and is2 the block's input.
+xw_col1 c1 load1_a line len=15 w=4 lscale={lscale}
+xl_load1 load1_a load1_b gnd coil l=128p
+xw_sup1 load1_b vd1 line len=15 w=4 lscale={lscale}
+xw_link load1_a is1 line len=10 w=4 lscale={lscale}
+xw_emit2 e2 gnd line len=10 w=4 lscale={lscale}
+
+* output match
+xw_col2 c2 load2_a line len=15 w=4 lscale={lscale}
+xl_load2 load2_a load2_b gnd coil l=141p
+xw_sup2 load2_b vd2 line len=15 w=4 lscale={lscale}
+xw_out pad_out rf_out line len=30 w=4 lscale={lscale}
+xw_shunt_a rf_out shunt_a line len=15 w=4 lscale={lscale}
+xl_shunt shunt_a shunt_b gnd coil l=191p
+xw_shunt_b shunt_b damp line len=15 w=4 lscale={lscale}
+xl_trap damp trap gnd coil l=146p
+.ends lna_split
+
+.subckt lna rf_in rf_out ib_lna1 ib_lna2 ib_cas vcc gnd params: lscale=1
+xsplit rf_in rf_out cut cut ib_lna1 ib_lna2 ib_cas vcc gnd lna_split lscale={lscale}
+.ends lna
