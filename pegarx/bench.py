@@ -64,9 +64,17 @@ def psrr(run, options):
         figure(name, value)
 
 
+def op_table(run, options):
+    from . import optable, trim
+
+    code, _ = trim.search(run)
+    for name, value in optable.measure(run, code).items():
+        figure(name, value)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["conversion", "lna", "psrr"])
+    parser.add_argument("bench", choices=["conversion", "lna", "psrr", "op_table"])
     parser.add_argument("--step", type=float, default=float(os.environ.get("PEGARX_PSRR_STEP", 0)) or None,
                         help="psrr: largest time step in s (default: the bench's own, or PEGARX_PSRR_STEP)")
     options = parser.parse_args(argv)

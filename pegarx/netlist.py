@@ -68,6 +68,11 @@ def parse(text):
 
 def devices(text, top_instance):
     """Every npn13G2 below the named top-level instance, as (path, collector, emitter)."""
+    return [(path, collector, emitter) for path, collector, _, emitter in terminals(text, top_instance)]
+
+
+def terminals(text, top_instance):
+    """Every npn13G2 below the named top-level instance, as (path, collector, base, emitter)."""
     subcircuits, top, globals_ = parse(text)
     found = []
 
@@ -78,7 +83,7 @@ def devices(text, top_instance):
         if name.startswith("q"):
             if len(words) < 5 or not DEVICE.match(words[-1]):
                 return
-            found.append((path, resolve(words[1], prefix, mapping), resolve(words[3], prefix, mapping)))
+            found.append((path, *(resolve(node, prefix, mapping) for node in words[1:4])))
             return
         if not name.startswith("x"):
             return
@@ -87,7 +92,7 @@ def devices(text, top_instance):
         if DEVICE.match(cell):
             if len(nodes) < 3:
                 raise NetlistError(f"{path}: an npn13G2 needs collector, base and emitter")
-            found.append((path, resolve(nodes[0], prefix, mapping), resolve(nodes[2], prefix, mapping)))
+            found.append((path, *(resolve(node, prefix, mapping) for node in nodes[:3])))
             return
         if cell not in subcircuits:
             return
