@@ -9,10 +9,10 @@ xq5 out_n in_p emit_p gnd npn13G2 Nx=8
 xq6 out_p in_n emit_n gnd npn13G2 Nx=8
 
 * emitter degeneration
-* 10.5 ohm rhigh in series with 20 ohm rppd. The rhigh share falls with
-* temperature and sets the chain's gain rise from -20 to 85 C.
-xrdeg1 emit_p emit_mid gnd rhigh w=80u l=0.5u
-xrdeg2 emit_mid emit_n gnd rppd w=10u l=0.5u
+* 30.6 ohm rppd, nearly flat with temperature. rhigh here would lift the
+* gain by another 1.2 dB when hot, but the fixed IF load dominates the load,
+* so it would also move the gain at 27 C by about 0.6 dB at ss and at ff.
+xrdeg emit_p emit_n gnd rppd w=10u l=0.91u
 
 * split tail
 * Two 5 mA halves keep the degeneration out of the DC path, so the tail
