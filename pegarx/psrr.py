@@ -8,7 +8,7 @@ from .conversion import LO_OPEN_V, code_bits
 
 TONES = (10e6, 50e6, 200e6)
 TONE_V = 0.01
-STEP = 0.8e-12
+STEP = 0.4e-12
 SETTLE = 2e-9
 WINDOW = 100e-9
 SIGNALS = ["v(if_p)", "v(if_n)", "v(vcc)"]

@@ -1,0 +1,52 @@
+# Pegarx build and test
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all conversion lna psrr test pytest signoff sizing blocks psrr-step op-table clean
+
+all: conversion
+
+# Run one bench at one corner and print its figures
+conversion lna psrr:
+	$(SIGNOFF) sim signoff/pegarx.toml $@ --corner $(CORNER)
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+# Run every configuration whole; only SIGNOFF PASS is signed off
+signoff:
+	@set -e; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config; \
+	done
+
+# Regenerate the npn13G2 sizing tables
+sizing:
+	$(PYTHON) sizing/hbt_tables.py --jobs 2
+
+# Block benches at tt, each in its own folder
+blocks:
+	@set -e; for deck in benches/blocks/*.sp; do \
+	  name=$$(basename $$deck .sp); folder=build/blocks/$$name; \
+	  mkdir -p $$folder; cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$folder/; \
+	  echo "set num_threads=1" >> $$folder/.spiceinit; \
+	  echo "block bench $$name"; \
+	  (cd $$folder && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$$deck > $$name.log 2>&1) || { tail -20 $$folder/$$name.log; exit 1; }; \
+	  grep -E '^[a-z_0-9]+ *= ' $$folder/$$name.log || true; \
+	done
+
+# Supply rejection at 0.8 ps against the bench's own 0.4 ps, at tt
+psrr-step:
+	PEGARX_PSRR_STEP=0.8e-12 $(SIGNOFF) sim signoff/pegarx.toml psrr --corner tt
+
+# Operating point of every npn13G2 and bias output at the headroom corners
+op-table:
+	$(SIGNOFF) sim signoff/pegarx.toml op_table --corner fast_cold,slow_cold
+
+clean:
+	rm -rf build
