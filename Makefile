@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all conversion lna psrr test pytest signoff sizing blocks psrr-step op-table clean
+.PHONY: all conversion lna psrr test pytest signoff sizing blocks psrr-step op-table docs clean
 
 all: conversion
 
@@ -47,6 +47,13 @@ psrr-step:
 # Operating point of every npn13G2 and bias output at the headroom corners
 op-table:
 	$(SIGNOFF) sim signoff/pegarx.toml op_table --corner fast_cold,slow_cold
+
+# Datasheet tables and plots from a whole signoff run, named by LABEL
+RUN ?= build/signoff/pegarx
+docs:
+	@test -n "$(LABEL)" || { echo "set LABEL to the run's name"; exit 1; }
+	$(PYTHON) -m pegarx.datasheet $(RUN) --label "$(LABEL)"
+	$(PYTHON) -m pegarx.plots $(RUN) --label "$(LABEL)"
 
 clean:
 	rm -rf build
