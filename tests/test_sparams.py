@@ -6,7 +6,7 @@ import pytest
 from conftest import CASES
 from pegarx import sparams, wrdata
 
-# Asymmetric two-port worked by hand:
+# Asymmetric two-port whose mu and S11 follow in closed form:
 # S11 = -0.6j, S21 = 2, S12 = 0.1j, S22 = 0.5, so D = S11 S22 - S12 S21 = -0.5j.
 # mu = (1 - 0.36) / (|0.5 - (-0.5j)(0.6j)| + 0.2) = 0.64 / 0.4 = 1.6
 # With the ports swapped: mu = (1 - 0.25) / (|-0.6j + 0.25j| + 0.2) = 0.75 / 0.55
@@ -14,7 +14,7 @@ TWOPORT = np.array([[-0.6j, 0.1j], [2.0, 0.5]])
 
 
 def test_mu_of_known_two_port():
-    print("mu of the hand-worked two-port")
+    print("mu of the closed-form two-port")
     assert sparams.mu(TWOPORT) == pytest.approx(1.6, abs=1e-12)
     assert sparams.db(TWOPORT[0, 0]) == pytest.approx(20 * np.log10(0.6), abs=1e-12)
 
