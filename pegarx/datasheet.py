@@ -22,6 +22,8 @@ def figures(log_path):
         raise ReportError(f"{log_path} is missing")
     found = {}
     for name, value in re.findall(r"^(\w+) = (\S+)$", open(log_path).read(), re.MULTILINE):
+        if name in found:
+            raise ReportError(f"{log_path}: {name} is printed more than once")
         found[name] = float(value)
     return found
 

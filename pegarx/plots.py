@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 
 import matplotlib
@@ -10,14 +9,14 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import conversion, lna, sparams, wrdata  # noqa: E402
+from . import conversion, datasheet, lna, sparams, wrdata  # noqa: E402
 
 
 def trimmed_code(log_path):
-    found = re.findall(r"^trim_code = (\d+)", open(log_path).read(), re.MULTILINE)
-    if len(found) != 1:
-        raise wrdata.DataError(f"{log_path}: no single trim_code line")
-    return int(found[0])
+    found = datasheet.figures(log_path)
+    if "trim_code" not in found or not float(found["trim_code"]).is_integer():
+        raise datasheet.ReportError(f"{log_path}: no whole trim_code")
+    return int(found["trim_code"])
 
 
 def lna_plot(folder, output, label):
@@ -71,7 +70,7 @@ def main(argv=None):
         lna_plot(os.path.join(options.run, "spec", "lna", "tt"), os.path.join(options.out, "lna_tt.png"), options.label)
         conversion_plot(os.path.join(options.run, "spec", "conversion", "tt"),
                         os.path.join(options.out, "conversion_tt.png"), options.label)
-    except (OSError, wrdata.DataError) as error:
+    except (OSError, wrdata.DataError, datasheet.ReportError) as error:
         print(f"plots: failed: {error}", file=sys.stderr)
         return 1
     return 0
