@@ -42,15 +42,20 @@ def sweep(run, template, tag, names, params=None):
     return cpu
 
 
+def code_sparams(run, tag):
+    """The two-port of every code that sweep() wrote under tag, as (code, frequency, S)."""
+    for each in range(16):
+        frequency, s = sparams.read(os.path.join(run.folder, f"{tag}_code{each}.txt"), F_START, F_STOP, POINTS)
+        yield each, frequency, s
+
+
 def measure(run, code):
     figures = {}
 
     # Whole LNA at every code
     sweep(run, "lna_sparams.sp", "lna_sp", sparams.NAMES, {"lscale": 1})
     mu_by_code, s22_worst = {}, {f: 0.0 for f in S22_POINTS}
-    for each in range(16):
-        frequency, s = sparams.read(os.path.join(run.folder, f"lna_sp_code{each}.txt"),
-                                    F_START, F_STOP, POINTS)
+    for each, frequency, s in code_sparams(run, "lna_sp"):
         mu_by_code[each] = float(np.min(sparams.mu(s)))
         for f in S22_POINTS:
             s22_worst[f] = max(s22_worst[f], float(abs(sparams.at(frequency, s[:, 1, 1], f))))
@@ -65,10 +70,7 @@ def measure(run, code):
 
     # Margin against layout inductance: every line doubled
     sweep(run, "lna_sparams.sp", "lna_sp_lines2x", sparams.NAMES, {"lscale": 2})
-    doubled = {}
-    for each in range(16):
-        _, s = sparams.read(os.path.join(run.folder, f"lna_sp_lines2x_code{each}.txt"), F_START, F_STOP, POINTS)
-        doubled[each] = float(np.min(sparams.mu(s)))
+    doubled = {each: float(np.min(sparams.mu(s))) for each, _, s in code_sparams(run, "lna_sp_lines2x")}
     figures["mu_min_lines2x"] = sparams.worst(doubled)[1]
 
     # Each stage alone, cut at the interstage plane
