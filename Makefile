@@ -5,12 +5,13 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all conversion lna psrr test pytest signoff sizing blocks psrr-step op-table docs clean
+.PHONY: all conversion lna psrr compression test pytest layout signoff sizing blocks psrr-step psrr-residual \
+	settle-check crossed op-table docs clean
 
 all: conversion
 
 # Run one bench at one corner and print its figures
-conversion lna psrr:
+conversion lna psrr compression:
 	$(SIGNOFF) sim signoff/pegarx.toml $@ --corner $(CORNER)
 
 test: pytest signoff
@@ -19,7 +20,7 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 # Run every configuration whole; only SIGNOFF PASS is signed off
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config; \
@@ -28,6 +29,10 @@ signoff:
 # Regenerate the npn13G2 sizing tables
 sizing:
 	$(PYTHON) sizing/hbt_tables.py --jobs 2
+
+# Draw the LNA core layout and its picture
+layout:
+	$(PYTHON) layout/lna_core.py
 
 # Block benches at tt, each in its own folder
 blocks:
@@ -40,9 +45,24 @@ blocks:
 	  grep -E '^[a-z_0-9]+ *= ' $$folder/$$name.log || true; \
 	done
 
-# Supply rejection at 0.8 ps against the bench's own 0.4 ps, at tt
+# Supply rejection at 0.4 ps and reltol 1e-4 against the bench's own 0.8 ps and 1e-3
 psrr-step:
-	PEGARX_PSRR_STEP=0.8e-12 $(SIGNOFF) sim signoff/pegarx.toml psrr --corner tt
+	PEGARX_PSRR_STEP=0.4e-12 PEGARX_PSRR_RELTOL=1e-4 $(SIGNOFF) sim signoff/pegarx.toml psrr --corner tt --samples 2
+
+# What the IF holds at the tone frequencies with the supply tones off
+psrr-residual:
+	PEGARX_PSRR_TONE=0 $(SIGNOFF) sim signoff/pegarx.toml psrr --corner tt --samples 2
+
+# Conversion gain 38 ns after a start from the operating point's temperatures
+settle-check:
+	PEGARX_COLD=1 PEGARX_SETTLE=38e-9 $(SIGNOFF) sim signoff/pegarx.toml conversion --corner tt
+
+# The receiver's benches at corners that cross the specification's
+CROSSED := fast_hot_low,hbt_slow_passives_fast,hbt_fast_passives_slow
+crossed:
+	$(SIGNOFF) sim benches/crossed.toml conversion --corner $(CROSSED)
+	$(SIGNOFF) sim benches/crossed.toml lna --corner $(CROSSED)
+	$(SIGNOFF) sim benches/crossed.toml psrr --corner $(CROSSED) --samples 0
 
 # Operating point of every npn13G2 and bias output at the headroom corners
 op-table:

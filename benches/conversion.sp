@@ -33,7 +33,7 @@ cload_n if_n 0 0.3p
 * temperature that the run used
 btemp temp_sense 0 v=temper
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 .tran {tstep} {tstop} 0 {tstep}
 
 * saves, run and data files

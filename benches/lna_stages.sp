@@ -32,7 +32,7 @@ vport2 plane_1 0 dc 0 ac 0 portnum 2 z0 50
 cblock_1 plane_1 is1 1
 vport3 is2 0 dc 0 ac 0 portnum 3 z0 50
 vport4 rf_out 0 dc 0 ac 0 portnum 4 z0 50
-xlna rf_in rf_out is1 is2 ib_lna1 ib_lna2 ib_cas vcc 0 lna_split
+xlna rf_in rf_out is1 is2 ib_lna1 ib_lna2 ib_cas vcc 0 lna_split lscale={lscale}
 
 * per-code analyses and data files
 .include probes.spice

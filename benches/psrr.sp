@@ -3,11 +3,11 @@ Pegarx supply rejection transient
 * corner, cells, trim code and timing
 .include setup.spice
 
-* supply with three 10 mV tones in series
+* supply with three tones in series
 vsup supply_dc 0 {vdd}
-vtone1 supply_1 supply_dc sin(0 10m 10meg)
-vtone2 supply_2 supply_1 sin(0 10m 50meg)
-vtone3 vcc supply_2 sin(0 10m 200meg)
+vtone1 supply_1 supply_dc sin(0 {vtone} 10meg)
+vtone2 supply_2 supply_1 sin(0 {vtone} 50meg)
+vtone3 vcc supply_2 sin(0 {vtone} 200meg)
 ibench 0 iref 200u
 
 * trim pins through the bench's source resistance
@@ -32,7 +32,7 @@ rload if_p if_n 100
 cload_p if_p 0 0.3p
 cload_n if_n 0 0.3p
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3
 .tran {tstep} {tstop} 0 {tstep}
 
 * saves, run and data files

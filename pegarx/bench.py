@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import resource
 import sys
 
 from . import spice, wrdata
@@ -42,6 +43,7 @@ def conversion(run, options):
     figure("trim_residual_db", residual)
     figure("supply_ma", trimmed["supply_ma"])
     figure("vce_max", worst["vce_max"])
+    figure("if_offset_mv", trimmed["offset_mv"])
     figure("conversion_cpu_s", trimmed["cpu_s"])
 
 
@@ -59,8 +61,18 @@ def psrr(run, options):
     from . import psrr as bench, trim
 
     code, _ = trim.search(run)
-    figures = bench.measure(run, code, options.step)
+    figures = bench.measure(run, code, options.step, options.tone, options.reltol)
+    figure("trim_code", code)
     for name, value in figures.items():
+        figure(name, value)
+
+
+def compression(run, options):
+    from . import compression as bench, trim
+
+    code, _ = trim.search(run)
+    figure("trim_code", code)
+    for name, value in bench.measure(run, code).items():
         figure(name, value)
 
 
@@ -74,15 +86,30 @@ def op_table(run, options):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["conversion", "lna", "psrr", "op_table"])
+    parser.add_argument("bench", choices=["conversion", "lna", "psrr", "compression", "op_table"])
     parser.add_argument("--step", type=float, default=float(os.environ.get("PEGARX_PSRR_STEP", 0)) or None,
                         help="psrr: largest time step in s (default: the bench's own, or PEGARX_PSRR_STEP)")
+    parser.add_argument("--tone", type=float, default=float(os.environ.get("PEGARX_PSRR_TONE", 0.01)),
+                        help="psrr: supply tone amplitude in V, 0 for the settling check (or PEGARX_PSRR_TONE)")
+    parser.add_argument("--reltol", type=float, default=float(os.environ.get("PEGARX_PSRR_RELTOL", 0)) or None,
+                        help="psrr: relative tolerance (default: the deck's own, or PEGARX_PSRR_RELTOL)")
+    parser.add_argument("--settle", type=float, default=float(os.environ.get("PEGARX_SETTLE", 0)) or None,
+                        help="time before every Fourier window in s (default: the bench's own, or PEGARX_SETTLE)")
+    parser.add_argument("--cold", action="store_true", default=bool(os.environ.get("PEGARX_COLD")),
+                        help="start every run from the operating point's temperatures (or PEGARX_COLD)")
     options = parser.parse_args(argv)
+    from . import conversion
+    conversion.settings.update(settle=options.settle or conversion.SETTLE, preheat=not options.cold)
     try:
         run = Run()
         print(f"{options.bench}: corner {run.corner}, {run.temp:g} C, {run.vdd:g} V, in {run.folder}",
               flush=True)
+        print(f"{options.bench}: windows open {conversion.settings['settle'] * 1e9:g} ns after the start, "
+              + ("from the temperatures that the LO sets" if conversion.settings["preheat"]
+                 else "from the operating point's temperatures"), flush=True)
         globals()[options.bench](run, options)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figure("bench_cpu_s", usage.ru_utime + usage.ru_stime)
     except (spice.SimulationError, wrdata.DataError, ValueError) as error:
         print(f"{options.bench}: failed: {error}", file=sys.stderr, flush=True)
         return 1

@@ -5,7 +5,7 @@ import os
 
 import numpy as np
 
-from . import netlist, spice, tone, wrdata
+from . import netlist, spice, thermal, tone, wrdata
 
 F_RF = 60.5e9
 F_LO = 60e9
@@ -15,10 +15,25 @@ F_IF = 0.5e9
 RF_OPEN_V = math.sqrt(8 * 50 * 1e-7)
 LO_OPEN_V = math.sqrt(8 * 50 * 1e-3)
 
+# Largest step and settling, from the comparisons in the design notes (Benches)
 STEP = 0.4e-12
-SETTLE = 3e-9
+SETTLE = 2e-9
 WINDOW = 1 / F_IF
+
+# The first run starts the LO from the operating point and measures how each npn13G2's
+# temperature moves, so that later runs start at the temperatures that the LO sets. It
+# runs without RF, whose IF tone would ripple the temperatures over the fit.
+PREHEAT = 3e-9
+PREHEAT_FIT = 1e-9
+
 SIGNALS = ["v(if_p)", "v(if_n)", "i(vsup)", "v(temp_sense)", "v(vcc)"]
+
+# Settling of every run of this bench process, which a comparison run may change
+settings = {"settle": SETTLE, "preheat": True}
+
+# Runs already made in this bench process, by code, temperature and supply
+_results = {}
+_starts = {}
 
 
 def code_bits(code):
@@ -27,64 +42,116 @@ def code_bits(code):
     return {f"b{bit}": (int(code) >> bit) & 1 for bit in range(4)}
 
 
-def simulate(run, code, tag, temp=None, vdd=None, scan_vce=True, rf_open_v=RF_OPEN_V):
-    """Run the conversion transient at one code and return its figures."""
-    folder = run.folder
-    params = dict(code_bits(code), vrf=rf_open_v, vlo=LO_OPEN_V, tstep=STEP, tstop=SETTLE + WINDOW)
-    setup = spice.write_setup(folder, f"setup_{tag}.spice", run.header, run.netlist, params, temp, vdd)
+def bench_text(run):
+    with open(os.path.join(spice.ROOT, "benches", "conversion.sp")) as handle:
+        return run.netlist_text() + handle.read()
+
+
+def write_deck(run, tag, params, temp, vdd, probe_lines):
+    setup = spice.write_setup(run.folder, f"setup_{tag}.spice", run.header, run.netlist, params, temp, vdd)
     probes = f"probes_{tag}.spice"
-    deck = spice.deck("conversion.sp", folder, f"conversion_{tag}.sp",
+    deck = spice.deck("conversion.sp", run.folder, f"conversion_{tag}.sp",
                       {"setup.spice": os.path.basename(setup), "probes.spice": probes})
+    with open(os.path.join(run.folder, probes), "w") as handle:
+        handle.write("\n".join(probe_lines) + "\n")
+    return deck
+
+
+def conditions(run, temp, vdd):
+    """The temperature and supply of a run, and the overrides that its setup needs."""
+    effective = (run.temp if temp is None else temp, run.vdd if vdd is None else vdd)
+    return effective, (temp, vdd)
+
+
+def initial_temperatures(run, temp=None, vdd=None):
+    """Temperatures that the LO sets in each npn13G2, as .ic values for later runs."""
+    key, _ = conditions(run, temp, vdd)
+    if not settings["preheat"]:
+        return {}
+    if key in _starts:
+        return _starts[key]
+    tag = f"preheat_{key[0]:g}c_{key[1]:g}v"
+    params = dict(code_bits(8), vrf=0, vlo=LO_OPEN_V, tstep=STEP, tstop=PREHEAT)
+    devices = netlist.thermal_nodes(bench_text(run), "xdut")
+    names = [f"v({node})" for node, _ in devices]
+    deck = write_deck(run, tag, params, temp, vdd,
+                      [".control", "save " + " ".join(names), "run",
+                       f"wrdata thermal_{tag}.txt " + " ".join(names), ".endc"])
+    print(f"conversion: {tag}, LO start from the operating point, running", flush=True)
+    _, cpu = spice.run(deck)
+    time, rises = wrdata.read(os.path.join(run.folder, f"thermal_{tag}.txt"), names)
+    if time[-1] < PREHEAT * (1 - 1e-9):
+        raise wrdata.DataError(f"{tag}: transient stopped at {time[-1]:g} s")
+    starts = thermal.initial_conditions(time, {node: rises[f"v({node})"] for node, _ in devices},
+                                        devices, PREHEAT_FIT)
+    moved = ", ".join(f"{node} {starts[node] - rises[f'v({node})'][0]:+.2f} K" for node in sorted(starts))
+    print(f"conversion: {tag}, {len(starts)} of {len(devices)} npn13G2 start warm ({moved}), "
+          f"{cpu:.0f} s CPU", flush=True)
+    _starts[key] = starts
+    return starts
+
+
+def simulate(run, code, tag, temp=None, vdd=None, rf_open_v=RF_OPEN_V):
+    """Run the conversion transient at one code and return its figures.
+
+    temp and vdd override the corner's own. A run that this bench has already
+    made at the same code, temperature, supply and drive is not made again.
+    """
+    key = (code, *conditions(run, temp, vdd)[0], rf_open_v)
+    if key in _results:
+        print(f"conversion: {tag}, code {code}, same run as {_results[key]['tag']}", flush=True)
+        return _results[key]
+    starts = initial_temperatures(run, temp, vdd)
+    folder = run.folder
+    settle = settings["settle"]
+    params = dict(code_bits(code), vrf=rf_open_v, vlo=LO_OPEN_V, tstep=STEP, tstop=settle + WINDOW)
 
     # List every npn13G2's collector and emitter for the VCE scan
-    pairs = []
-    if scan_vce:
-        pairs = netlist.devices(run.netlist_text() + open(deck).read(), "xdut")
+    pairs = netlist.devices(bench_text(run), "xdut")
     nodes = sorted({node for _, c, e in pairs for node in (c, e) if node != "0"})
-    with open(os.path.join(folder, probes), "w") as handle:
-        handle.write(".control\n")
-        handle.write("save " + " ".join(SIGNALS + [f"v({node})" for node in nodes]) + "\n")
-        handle.write("run\n")
-        handle.write(f"wrdata signals_{tag}.txt " + " ".join(SIGNALS) + "\n")
-        if nodes:
-            handle.write(f"wrdata vce_{tag}.txt " + " ".join(f"v({node})" for node in nodes) + "\n")
-        handle.write(".endc\n")
+    lines = [f".ic v({node})={value:.6f}" for node, value in sorted(starts.items())]
+    lines += [".control", "save " + " ".join(SIGNALS + [f"v({node})" for node in nodes]), "run",
+              f"wrdata signals_{tag}.txt " + " ".join(SIGNALS)]
+    lines += [f"wrdata vce_{tag}.txt " + " ".join(f"v({node})" for node in nodes), ".endc"]
+    deck = write_deck(run, tag, params, temp, vdd, lines)
 
     print(f"conversion: {tag}, code {code}, running", flush=True)
     _, cpu = spice.run(deck)
     time, signals = wrdata.read(os.path.join(folder, f"signals_{tag}.txt"), SIGNALS)
-    if time[-1] < SETTLE + WINDOW * (1 - 1e-9):
+    if time[-1] < (settle + WINDOW) * (1 - 1e-9):
         raise wrdata.DataError(f"{tag}: transient stopped at {time[-1]:g} s")
 
     # IF tone over one whole IF period after settling
-    start = SETTLE
     differential = signals["v(if_p)"] - signals["v(if_n)"]
-    if_amplitude = tone.amplitude(time, differential, F_IF, start)
+    if_amplitude = tone.amplitude(time, differential, F_IF, settle)
     gain_db = 20 * math.log10(if_amplitude / rf_open_v) + 10 * math.log10(2)
-    window = time >= start
+    window = time >= settle
+    span = time[-1] - settle
     result = {
+        "tag": tag,
         "code": code,
         "gain_db": gain_db,
         "if_amplitude_v": if_amplitude,
-        "supply_ma": -1e3 * np.trapezoid(signals["i(vsup)"][window], time[window]) / (time[-1] - start),
+        "offset_mv": 1e3 * np.trapezoid(differential[window], time[window]) / span,
+        "supply_ma": -1e3 * np.trapezoid(signals["i(vsup)"][window], time[window]) / span,
         "temp_c": float(np.mean(signals["v(temp_sense)"])),
         "vcc_v": float(np.mean(signals["v(vcc)"])),
         "cpu_s": cpu,
     }
 
     # Largest VCE of every npn13G2 over the whole transient
-    if pairs:
-        scan_time, voltages = wrdata.read(os.path.join(folder, f"vce_{tag}.txt"),
-                                          [f"v({node})" for node in nodes])
-        if len(scan_time) != len(time):
-            raise wrdata.DataError(f"{tag}: VCE scan and signals differ in length")
-        worst_device, worst_vce = None, -math.inf
-        for path, collector, emitter in pairs:
-            vc = voltages[f"v({collector})"] if collector != "0" else 0.0
-            ve = voltages[f"v({emitter})"] if emitter != "0" else 0.0
-            peak = float(np.max(vc - ve))
-            if peak > worst_vce:
-                worst_device, worst_vce = path, peak
-        result.update(vce_max=worst_vce, vce_device=worst_device, devices=len(pairs))
+    scan_time, voltages = wrdata.read(os.path.join(folder, f"vce_{tag}.txt"),
+                                      [f"v({node})" for node in nodes])
+    if len(scan_time) != len(time):
+        raise wrdata.DataError(f"{tag}: VCE scan and signals differ in length")
+    worst_device, worst_vce = None, -math.inf
+    for path, collector, emitter in pairs:
+        vc = voltages[f"v({collector})"] if collector != "0" else 0.0
+        ve = voltages[f"v({emitter})"] if emitter != "0" else 0.0
+        peak = float(np.max(vc - ve))
+        if peak > worst_vce:
+            worst_device, worst_vce = path, peak
+    result.update(vce_max=worst_vce, vce_device=worst_device, devices=len(pairs))
     print(f"conversion: {tag}, code {code}, gain {gain_db:.2f} dB, {cpu:.0f} s CPU", flush=True)
+    _results[key] = result
     return result

@@ -73,21 +73,24 @@ def measure(run, code):
     doubled = {each: float(np.min(sparams.mu(s))) for each, _, s in code_sparams(run, "lna_sp_lines2x")}
     figures["mu_min_lines2x"] = sparams.worst(doubled)[1]
 
-    # Each stage alone, cut at the interstage plane
-    sweep(run, "lna_stages.sp", "lna_stages", STAGE_NAMES)
-    stage_mu = {}
-    for each in range(16):
-        path = os.path.join(run.folder, f"lna_stages_code{each}.txt")
-        frequency, vectors = wrdata.read(path, STAGE_NAMES, complex_values=True, rows=POINTS)
-        s = np.empty((len(frequency), 4, 4), dtype=complex)
-        for name, values in vectors.items():
-            i, j = (int(index) - 1 for index in name.split("_")[1:])
-            s[:, i, j] = values
-        for stage, ports in ((1, (0, 1)), (2, (2, 3))):
-            stage_mu[(stage, each)] = float(np.min(sparams.mu(sparams.sub_two_port(s, *ports))))
-    (worst_stage, stage_code), worst_stage_mu = sparams.worst(stage_mu)
-    figures["stage_mu_min"] = worst_stage_mu
-    print(f"lna: least stage mu {worst_stage_mu:.3f} in stage {worst_stage} at code {stage_code}")
+    # Each stage alone, cut at the interstage plane, with the lines as drawn and doubled
+    for lscale, suffix in ((1, ""), (2, "_lines2x")):
+        tag = f"lna_stages{suffix}"
+        sweep(run, "lna_stages.sp", tag, STAGE_NAMES, {"lscale": lscale})
+        stage_mu = {}
+        for each in range(16):
+            path = os.path.join(run.folder, f"{tag}_code{each}.txt")
+            frequency, vectors = wrdata.read(path, STAGE_NAMES, complex_values=True, rows=POINTS)
+            s = np.empty((len(frequency), 4, 4), dtype=complex)
+            for name, values in vectors.items():
+                i, j = (int(index) - 1 for index in name.split("_")[1:])
+                s[:, i, j] = values
+            for stage, ports in ((1, (0, 1)), (2, (2, 3))):
+                stage_mu[(stage, each)] = float(np.min(sparams.mu(sparams.sub_two_port(s, *ports))))
+        (worst_stage, stage_code), worst_stage_mu = sparams.worst(stage_mu)
+        figures[f"stage_mu_min{suffix}"] = worst_stage_mu
+        print(f"lna: least stage mu{suffix.replace('_', ' ')} {worst_stage_mu:.3f} in stage {worst_stage} "
+              f"at code {stage_code}")
 
     # Noise figure at the trimmed code
     figures["nf_db"] = noise_figure(run, code)

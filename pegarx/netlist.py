@@ -73,17 +73,41 @@ def devices(text, top_instance):
 
 def terminals(text, top_instance):
     """Every npn13G2 below the named top-level instance, as (path, collector, base, emitter)."""
+    return [(path, *nodes[:3]) for path, nodes, _ in walk(text, top_instance)]
+
+
+def thermal_nodes(text, top_instance):
+    """The self-heating node of every npn13G2 below the named instance, as (node, Nx)."""
+    found = []
+    for path, nodes, params in walk(text, top_instance):
+        if path.rsplit(".", 1)[-1].startswith("x"):
+            node = f"{path}.t"
+        elif len(nodes) >= 5:
+            node = nodes[4]
+        else:
+            raise NetlistError(f"{path}: a bare npn13G2 needs its thermal node")
+        try:
+            nx = float(params.get("nx", "1"))
+        except ValueError as error:
+            raise NetlistError(f"{path}: Nx is not a number") from error
+        found.append((node, nx))
+    return found
+
+
+def walk(text, top_instance):
+    """Every npn13G2 below the named top-level instance, as (path, nodes, parameters)."""
     subcircuits, top, globals_ = parse(text)
     found = []
 
-    def walk(tokens, prefix, mapping):
+    def visit(tokens, prefix, mapping):
         name = tokens[0]
         path = f"{prefix}.{name}" if prefix else name
         words = positional(tokens)
+        params = dict(token.split("=", 1) for token in tokens[len(words):] if "=" in token)
         if name.startswith("q"):
             if len(words) < 5 or not DEVICE.match(words[-1]):
                 return
-            found.append((path, *(resolve(node, prefix, mapping) for node in words[1:4])))
+            found.append((path, [resolve(node, prefix, mapping) for node in words[1:-1]], params))
             return
         if not name.startswith("x"):
             return
@@ -92,7 +116,7 @@ def terminals(text, top_instance):
         if DEVICE.match(cell):
             if len(nodes) < 3:
                 raise NetlistError(f"{path}: an npn13G2 needs collector, base and emitter")
-            found.append((path, *(resolve(node, prefix, mapping) for node in nodes[:3])))
+            found.append((path, [resolve(node, prefix, mapping) for node in nodes], params))
             return
         if cell not in subcircuits:
             return
@@ -101,7 +125,7 @@ def terminals(text, top_instance):
             raise NetlistError(f"{path}: {len(nodes)} nodes for {len(ports)} ports of {cell}")
         inner = {port: resolve(node, prefix, mapping) for port, node in zip(ports, nodes)}
         for line in body:
-            walk(line, path, inner)
+            visit(line, path, inner)
 
     def resolve(node, prefix, mapping):
         if node in globals_:
@@ -113,7 +137,7 @@ def terminals(text, top_instance):
     matches = [tokens for tokens in top if tokens[0] == top_instance.lower()]
     if len(matches) != 1:
         raise NetlistError(f"top instance {top_instance} found {len(matches)} times")
-    walk(matches[0], "", {})
+    visit(matches[0], "", {})
     if not found:
         raise NetlistError(f"no npn13G2 below {top_instance}")
     return found

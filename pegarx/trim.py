@@ -36,7 +36,7 @@ def search(run):
 
     gains = []
     for code in CODES:
-        result = conversion.simulate(run, code, f"trim_code{code}", temp=TEMP_C, vdd=VDD_V, scan_vce=False)
+        result = conversion.simulate(run, code, f"trim_code{code}", temp=TEMP_C, vdd=VDD_V)
         print(f"trim: code {code} ran at {result['temp_c']:.2f} C and {result['vcc_v']:.3f} V, "
               f"gain {result['gain_db']:.2f} dB", flush=True)
         if abs(result["temp_c"] - TEMP_C) > 0.01 or abs(result["vcc_v"] - VDD_V) > 1e-3:

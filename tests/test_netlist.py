@@ -35,3 +35,15 @@ def test_port_count_mismatch_fails():
 def test_no_device_fails():
     with pytest.raises(netlist.NetlistError):
         netlist.devices("xdut a b amp\n.subckt amp a b\nr1 a b 1k\n.ends\n", "xdut")
+
+
+def test_thermal_nodes_carry_nx():
+    print("the thermal node of each npn13G2 instance, with its Nx")
+    text = open(os.path.join(CASES, "vce_netlist.sp")).read()
+    assert sorted(netlist.thermal_nodes(text, "xspare")) == [("xspare.xlower.t", 4.0), ("xspare.xupper.t", 4.0)]
+
+
+def test_bare_device_without_thermal_node_fails():
+    text = open(os.path.join(CASES, "vce_netlist.sp")).read()
+    with pytest.raises(netlist.NetlistError):
+        netlist.thermal_nodes(text, "xdut")
