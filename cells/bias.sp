@@ -31,87 +31,56 @@ xcmain pmain vcc cap_cmim w=36u l=36u
 * low-compliance family for the VBE multipliers
 * 20 fingers sink 25 uA
 xsink_low low_diode iref gnd gnd sg13_hv_nmos w=20u l=2u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u
-* 4 fingers of 10u/2u at 6.25 uA/finger keep VSD(sat) near 0.15 V at slow_cold
-xdiode_low low_diode low_diode vcc vcc sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* single device, 16 fingers, 4 x diode for 100 uA down to 0.25 V of VSD
-xout_cas ib_cas plow vcc vcc sg13_hv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+* 4 fingers of 20u/2u at 6.25 uA/finger. The low density keeps VSD(sat) near 0.16 V at
+* slow_cold, where the multipliers leave their sources only 0.26 to 0.29 V.
+xdiode_low low_diode low_diode vcc vcc sg13_hv_pmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
+* single device, 16 fingers of 20u/2u, 4 x diode for 100 uA
+xout_cas ib_cas plow vcc vcc sg13_hv_pmos w=320u l=2u ng=16 as=66.8p ad=60.8p ps=366.7u pd=326.1u
 * same as xout_cas
-xout_lo ib_lo plow vcc vcc sg13_hv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xout_lo ib_lo plow vcc vcc sg13_hv_pmos w=320u l=2u ng=16 as=66.8p ad=60.8p ps=366.7u pd=326.1u
 * gate line filter as for the main family
 xrlow low_diode plow gnd rsil w=0.5u l=1427u
 xclow plow vcc cap_cmim w=36u l=36u
 
 * trim DAC
-* The DAC diode carries I0 + code x ILSB, with I0 from 7 cells of 8 fingers
-* and ILSB from one cell of 3 fingers, so I0/ILSB = 56/3 = 18.67 and the
-* diode current is 70 + 3.75 x code uA (100 uA at code 8). The outputs copy
-* it 3.15 and 4.4 times, so ib_lna1 steps by 11.8 uA and ib_lna2 by 16.5 uA.
-* Change the range through the I0 cell count or fingers, and the step
-* through the unit fingers. Each cell has its own series switch, 1u wide per
-* sink finger at l = 0.5u, so every cell drops the same 15 mV and sees the
-* same drain voltage.
+* The DAC diode carries 3.75 uA x (20 + code), with the offset from one sink of 60
+* fingers and the LSB from one sink of 3 fingers (1.25 uA per finger). It runs
+* from 75 to 131 uA, 105 uA at code 8. The outputs copy it 2.5 and 2.0 times, so
+* ib_lna1 steps by 9.4 uA and ib_lna2 by 7.5 uA. Change the range through the offset
+* fingers and the step through the bit fingers. Every switch is 1u wide per sink
+* finger at l = 0.5u, so every sink drops the same 15 mV and sees the same drain voltage.
+* Each bit is one sink of the bit's whole width. The kit draws the mismatch of an sg13_hv
+* device from its own total area, so a wide sink matches as well as separate unit cells
+* (code-step error over 8 samples rms 3.5 % merged against 4.7 % as units) and saves 11
+* PSP devices in every transient.
 
-* offset cells, 8 sink fingers and an 8u switch each, switches held on
-xsink_zero0 zero0 iref gnd gnd sg13_hv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xswitch_zero0 dac_diode vcc zero0 gnd sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xsink_zero1 zero1 iref gnd gnd sg13_hv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xswitch_zero1 dac_diode vcc zero1 gnd sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xsink_zero2 zero2 iref gnd gnd sg13_hv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xswitch_zero2 dac_diode vcc zero2 gnd sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xsink_zero3 zero3 iref gnd gnd sg13_hv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xswitch_zero3 dac_diode vcc zero3 gnd sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xsink_zero4 zero4 iref gnd gnd sg13_hv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xswitch_zero4 dac_diode vcc zero4 gnd sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xsink_zero5 zero5 iref gnd gnd sg13_hv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xswitch_zero5 dac_diode vcc zero5 gnd sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xsink_zero6 zero6 iref gnd gnd sg13_hv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xswitch_zero6 dac_diode vcc zero6 gnd sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* offset sink and its switch, held on
+xsink_offset offset iref gnd gnd sg13_hv_nmos w=60u l=2u ng=60 as=11.7p ad=11.4p ps=85.4u pd=82.8u
+xswitch_offset dac_diode vcc offset gnd sg13_hv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 
-* bit 0, one unit cell of 3 sink fingers and a 3u switch
-xsink_b0u0 b0u0 iref gnd gnd sg13_hv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-xswitch_b0u0 dac_diode trim0 b0u0 gnd sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* bit 0, 3 fingers
+xsink_b0 bit0 iref gnd gnd sg13_hv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
+xswitch_b0 dac_diode trim0 bit0 gnd sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* bit 1, two unit cells
-xsink_b1u0 b1u0 iref gnd gnd sg13_hv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-xswitch_b1u0 dac_diode trim1 b1u0 gnd sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xsink_b1u1 b1u1 iref gnd gnd sg13_hv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-xswitch_b1u1 dac_diode trim1 b1u1 gnd sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* bit 1, 6 fingers
+xsink_b1 bit1 iref gnd gnd sg13_hv_nmos w=6u l=2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+xswitch_b1 dac_diode trim1 bit1 gnd sg13_hv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* bit 2, four unit cells
-xsink_b2u0 b2u0 iref gnd gnd sg13_hv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-xswitch_b2u0 dac_diode trim2 b2u0 gnd sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xsink_b2u1 b2u1 iref gnd gnd sg13_hv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-xswitch_b2u1 dac_diode trim2 b2u1 gnd sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xsink_b2u2 b2u2 iref gnd gnd sg13_hv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-xswitch_b2u2 dac_diode trim2 b2u2 gnd sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xsink_b2u3 b2u3 iref gnd gnd sg13_hv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-xswitch_b2u3 dac_diode trim2 b2u3 gnd sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* bit 2, 12 fingers
+xsink_b2 bit2 iref gnd gnd sg13_hv_nmos w=12u l=2u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
+xswitch_b2 dac_diode trim2 bit2 gnd sg13_hv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
-* bit 3, eight unit cells
-xsink_b3u0 b3u0 iref gnd gnd sg13_hv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-xswitch_b3u0 dac_diode trim3 b3u0 gnd sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xsink_b3u1 b3u1 iref gnd gnd sg13_hv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-xswitch_b3u1 dac_diode trim3 b3u1 gnd sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xsink_b3u2 b3u2 iref gnd gnd sg13_hv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-xswitch_b3u2 dac_diode trim3 b3u2 gnd sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xsink_b3u3 b3u3 iref gnd gnd sg13_hv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-xswitch_b3u3 dac_diode trim3 b3u3 gnd sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xsink_b3u4 b3u4 iref gnd gnd sg13_hv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-xswitch_b3u4 dac_diode trim3 b3u4 gnd sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xsink_b3u5 b3u5 iref gnd gnd sg13_hv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-xswitch_b3u5 dac_diode trim3 b3u5 gnd sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xsink_b3u6 b3u6 iref gnd gnd sg13_hv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-xswitch_b3u6 dac_diode trim3 b3u6 gnd sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xsink_b3u7 b3u7 iref gnd gnd sg13_hv_nmos w=3u l=2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
-xswitch_b3u7 dac_diode trim3 b3u7 gnd sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* bit 3, 24 fingers
+xsink_b3 bit3 iref gnd gnd sg13_hv_nmos w=24u l=2u ng=24 as=4.86p ad=4.56p ps=35.72u pd=33.12u
+xswitch_b3 dac_diode trim3 bit3 gnd sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
 * DAC diode and LNA outputs
-* 4 fingers of 10u/1u at 25 uA/finger (code 8), as in the main family
+* 4 fingers of 10u/1u at 26 uA/finger (code 8), as in the main family
 xdiode_dac dac_diode dac_diode vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* 14 fingers of 9 um, 3.15 x diode for 315 uA at code 8
-xout_lna1 ib_lna1 pdac vcc vcc sg13_hv_pmos w=126u l=1u ng=14 as=26.64p ad=23.94p ps=149.9u pd=131.3u
-* 16 fingers of 11 um, 4.4 x diode for 440 uA at code 8
-xout_lna2 ib_lna2 pdac vcc vcc sg13_hv_pmos w=176u l=1u ng=16 as=36.74p ad=33.44p ps=204.7u pd=182.1u
+* 10 fingers of 10 um, 2.5 x diode for 262 uA at code 8
+xout_lna1 ib_lna1 pdac vcc vcc sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+* 8 fingers of 10 um, 2.0 x diode for 210 uA at code 8
+xout_lna2 ib_lna2 pdac vcc vcc sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 * gate line filter as for the main family
 xrdac dac_diode pdac gnd rsil w=0.5u l=1427u
 xcdac pdac vcc cap_cmim w=36u l=36u

@@ -1,122 +1,146 @@
 * LNA core
 
 * Ports
-* | Port            | Connects to                                          |
-* |-----------------|------------------------------------------------------|
-* | pad_in          | rf_in line, pad side of the input DC block           |
-* | match_in        | device side of the input DC block, to the base coil  |
-* | b1              | stage-1 base, from the base coil                     |
-* | e1              | stage-1 emitters, to the degeneration coil           |
-* | c1              | stage-1 collector, to the load coil                  |
-* | vd1             | stage-1 decoupled supply, cold end of the load coil  |
-* | couple          | stage-1 side of the interstage DC block              |
-* | e2              | stage-2 emitters, to the ground line                 |
-* | c2              | stage-2 collector, to the load coil                  |
-* | vd2             | stage-2 decoupled supply, cold end of the load coil  |
-* | pad_out         | rf_out side of the output DC block                   |
-* | damp            | return of the output shunt coil                      |
-* | trap            | bypass of the damping resistor, via the trap coil    |
-* | ib_lna1 ib_lna2 | stage bias currents into the mirror references       |
-* | ib_cas          | bias current into the cascode base multiplier        |
-* | vcc gnd         | supply                                               |
+* | Port            | Connects to                                            |
+* |-----------------|--------------------------------------------------------|
+* | pad_in          | rf_in line, pad side of the input DC block             |
+* | match_in        | device side of the input DC block, to the base coil    |
+* | b1              | stage-1 base, from the base coil                       |
+* | e1              | stage-1 emitters, to the degeneration coil             |
+* | c1              | stage-1 collector, to the load coil                    |
+* | vd1             | stage-1 decoupled supply, cold end of the load coil    |
+* | couple          | stage-1 side of the interstage DC block                |
+* | e2              | stage-2 emitters, to the degeneration coil             |
+* | c2              | stage-2 collector, to the load coil                    |
+* | vd2             | stage-2 decoupled supply, cold end of the load coil    |
+* | pad_out         | rf_out side of the output DC block                     |
+* | damp            | return of the output shunt coil                        |
+* | trap            | bypass of the damping resistor, via the trap coil      |
+* | rk1 rk2         | returns of the stage-1 and stage-2 cascode-base bypass |
+* | rd1 rd2         | returns of the stage-1 and stage-2 supply decoupling   |
+* | rr              | return of the reference and multiplier bypasses        |
+* | rt              | return of the damping resistor and trap capacitor      |
+* | ib_lna1 ib_lna2 | stage bias currents into the mirror references         |
+* | ib_cas          | bias current into the cascode base multiplier          |
+* | vcc gnd         | supply                                                 |
+
+* The core is drawn and carries no wire loads, so its RF figures come from its extraction.
+* Each stage is two input PCells and one cascode PCell of Nx up to 10, because every npn13G2
+* instance costs a transient about as much as a PSP device. The kit draws each instance's area
+* with its own 10 % sigma whatever its Nx, so a stage of three instances detunes more per
+* mismatch sample than one of many Nx 1 devices (S21 rms 0.77 dB over 8 samples at tt).
 
 .subckt lna_core pad_in match_in b1 e1 c1 vd1 couple e2 c2 vd2 pad_out damp trap
-+ ib_lna1 ib_lna2 ib_cas vcc gnd
++ rk1 rk2 rd1 rd2 rr rt ib_lna1 ib_lna2 ib_cas vcc gnd
 
 * input DC block
-* 193 fF, 14 Ohm at 60 GHz, part of the series input match with the base coil
-xcin pad_in match_in cap_cmim w=11.3u l=11.3u
+* 737 fF, series arm of the input match with the base coil
+xcin pad_in match_in cap_cmim w=22.11u l=22.11u
 
 * stage 1
-* 2 x Nx 8 at 2 mA each, sizing table tt_27C row nx8_j0.25, low density so gain follows the trim current
-xq1a j1 b1 e1 gnd npn13G2 Nx=8
-xq1b j1 b1 e1 gnd npn13G2 Nx=8
-* Nx 8 at 4 mA, row nx8_j0.50, a smaller cascode raised the noise figure through its base resistance
+* 2 x Nx 5, 3.5 mA at code 8 (0.35 mA/Nx), sizing table tt_27C row nx1_j0.25.
+* Ten emitters rather than sixteen cut the capacitance at j1, where the cascode's noise enters.
+xq1a j1 b1 e1 gnd npn13G2 Nx=5
+xq1b j1 b1 e1 gnd npn13G2 Nx=5
+* Nx 8 at 0.44 mA/Nx, between rows nx1_j0.25 and nx1_j0.50
 xq2 c1 k1 j1 gnd npn13G2 Nx=8
 
 * stage-1 mirror reference
-* The emitter resistor makes the stage current grow as ib*exp(ib*R/VT), so the upper trim codes
-* still move the gain. rsil (+3100 ppm/K) tracks VT (+3300 ppm/K), so the expansion holds over temperature.
-* Nx 2 at 0.31 mA (0.15 mA/Nx), nearest row nx2_j0.25, 1.6 times below the stage density because of its emitter resistor
-xqr1 ib_lna1 ref1_base ref1_emitter gnd npn13G2 Nx=2
-* 56 Ohm, 17 mV at 0.31 mA
-xrre1 ref1_emitter gnd gnd rsil w=2u l=14.86u
-* 12 kOhm, drops the reference base current by as much as xrb1 drops the stage base current
-xrr1 ib_lna1 ref1_base gnd rppd w=0.5u l=23.36u
+* The emitter resistor makes the stage current grow faster than the pin current
+* (3.0 times from code 0 to 15 for 1.75 times at the pin), so the upper codes still
+* move the gain. rsil (+3100 ppm/K) tracks VT (+3300 ppm/K), so the law holds over temperature.
+* 4 x Nx 1 at 66 uA each, only their VBE is used. Four instances match the two of the stage
+* better than two would.
+xqr1_0 ib_lna1 ref1_base ref1_emitter gnd npn13G2 Nx=1
+xqr1_1 ib_lna1 ref1_base ref1_emitter gnd npn13G2 Nx=1
+xqr1_2 ib_lna1 ref1_base ref1_emitter gnd npn13G2 Nx=1
+xqr1_3 ib_lna1 ref1_base ref1_emitter gnd npn13G2 Nx=1
+* 220 Ohm, 58 mV at 262 uA (code 8), w 1 um to keep it short enough to draw
+xrre1 ref1_emitter gnd gnd rsil w=1u l=30.44u
+* 13.2 kOhm, about the stage-to-reference current ratio times xrb1, so the
+* base-current drops cancel at mid-range
+xrr1 ib_lna1 ref1_base gnd rppd w=0.5u l=25.7u
 * 1 kOhm base feed, 0.1 dB of noise figure
 xrb1 ib_lna1 b1 gnd rppd w=0.5u l=1.69u
-* 600 fF, shunts reference noise at RF
-xcr1 ib_lna1 gnd cap_cmim w=20u l=20u
+* 603 fF, shunts reference noise at RF
+xcr1 ib_lna1 rr cap_cmim w=20u l=20u
 
 * stage-1 supply
-* 20 Ohm, gives the stage-1 output a resistive load below 10 GHz, w 6 um for 4 mA (5.4 mA at code 15)
+* 20 Ohm, gives the stage-1 output a resistive load below 10 GHz, w 6 um for 5.5 mA at code 15
 xrd1 vcc vd1 gnd rsil w=6u l=15.91u
-* 600 fF, 4.4 Ohm at 60 GHz
-xcd1 vd1 gnd cap_cmim w=20u l=20u
+* 603 fF
+xcd1 vd1 rd1 cap_cmim w=20u l=20u
 
 * interstage DC block
-* 126 fF, series arm of the interstage match
-xcc couple b2 cap_cmim w=9.1u l=9.1u
+* 57 fF, a small series arm keeps stage 2 from loading the stage-1 tank
+xcc couple b2 cap_cmim w=6.09u l=6.09u
 
 * stage 2
-* 2 x Nx 8 at 2.75 mA each, 0.34 mA/Nx, between rows nx8_j0.25 and nx8_j0.50, sized for compression
+* 2 x Nx 8, 4.3 mA at code 8 (0.27 mA/Nx), row nx1_j0.25. The degeneration coil
+* on e2 sets the gain, so the stage keeps its current for compression and its gain moves
+* less with process and temperature.
 xq3a j2 b2 e2 gnd npn13G2 Nx=8
 xq3b j2 b2 e2 gnd npn13G2 Nx=8
-* Nx 8 at 5.5 mA, row nx8_j0.75
+* Nx 8 at 0.54 mA/Nx, row nx1_j0.50
 xq4 c2 k2 j2 gnd npn13G2 Nx=8
 
 * stage-2 mirror reference
-* Nx 2 at 0.43 mA, 0.22 mA/Nx, near row nx2_j0.25
-xqr2 ib_lna2 ref2_base ref2_emitter gnd npn13G2 Nx=2
-* 41 Ohm, 18 mV at 0.43 mA
-xrre2 ref2_emitter gnd gnd rsil w=2u l=10.53u
-* 12 kOhm, matches the base-current drop of xrb2
-xrr2 ib_lna2 ref2_base gnd rppd w=0.5u l=23.36u
+* 2 x Nx 1 at 105 uA each. The stage current grows 2.4 times from code 0 to 15.
+xqr2_0 ib_lna2 ref2_base ref2_emitter gnd npn13G2 Nx=1
+xqr2_1 ib_lna2 ref2_base ref2_emitter gnd npn13G2 Nx=1
+* 160 Ohm, 34 mV at 210 uA (code 8)
+xrre2 ref2_emitter gnd gnd rsil w=1u l=21.79u
+* 19.9 kOhm, 20 times xrb2 as for stage 1
+xrr2 ib_lna2 ref2_base gnd rppd w=0.5u l=38.93u
 * 1 kOhm base feed
 xrb2 ib_lna2 b2 gnd rppd w=0.5u l=1.69u
-* 600 fF reference bypass
-xcr2 ib_lna2 gnd cap_cmim w=20u l=20u
+* 603 fF reference bypass
+xcr2 ib_lna2 rr cap_cmim w=20u l=20u
 
 * stage-2 supply
-* 10 Ohm, w 8 um for 5.5 mA (7.3 mA at code 15)
-xrd2 vcc vd2 gnd rsil w=8u l=10.17u
-* 600 fF
-xcd2 vd2 gnd cap_cmim w=20u l=20u
+* 20 Ohm, a resistive load below 10 GHz as for stage 1. Its 85 mV at code 8 keeps the
+* stage-2 cascode under 1.5 V of VCE with RF at 1.89 V. w 8 um for 6 mA at code 15.
+xrd2 vcc vd2 gnd rsil w=8u l=21.6u
+* 603 fF
+xcd2 vd2 rd2 cap_cmim w=20u l=20u
 
 * output DC block and damping
-* 17 fF, series arm of the output match
-xcout c2 pad_out cap_cmim w=3.3u l=3.3u
+* 14 fF, series arm of the output match
+xcout c2 pad_out cap_cmim w=3u l=3u
 * 50 Ohm, what rf_out sees through the shunt coil below 10 GHz and near 110 GHz
-xrdamp damp gnd gnd rsil w=2u l=13.13u
-* 84 fF, series-resonant with the trap coil near 45 GHz, so the resistor is mostly bypassed in band
-xcdamp trap gnd cap_cmim w=7.4u l=7.4u
+xrdamp damp rt gnd rsil w=2u l=13.13u
+* 70 fF, series-resonant with the trap coil near 37 GHz, so the resistor is mostly bypassed in band
+xcdamp trap rt cap_cmim w=6.77u l=6.77u
 
 * cascode base voltage
-* vcas is 1.71 VBE of xqv, which runs at 0.06 mA/Nx, or about 1.55 VBE of the stage devices.
-* Nx 1 at 60 uA, below row nx1_j0.25, only its VBE is used
-xqv ib_cas mult_base gnd gnd npn13G2 Nx=1
-* 20 kOhm and 28 kOhm, the ratio sets vcas, rhigh keeps them short
-xrv1 ib_cas mult_base gnd rhigh w=0.5u l=6.08u
+* vcas is 1.83 VBE of xqv at 27 C (1.42 V at tt). The upper arm is rhigh and rppd in series over
+* an rhigh lower arm, so the ratio rises with temperature (+170 against -2300 ppm/K) and the lower
+* devices keep 0.47 V or more of VCE from slow_cold to slow_hot. With rhigh alone they fell to
+* 0.39 V at slow_hot. rppd also falls 12 % against rhigh at res_wcs, so part of the upper arm
+* stays rhigh. rsil would need some 3000 squares here.
+* Nx 1 at 64 uA, only its VBE is used
+xqv qv_collector mult_base gnd gnd npn13G2 Nx=1
+* 2.4 kOhm in the collector holds xqv at 1.39 V of VCE at fast_cold, where vcas reaches 1.53 V
+xrqv ib_cas qv_collector gnd rppd w=0.5u l=4.5u
+* 7.8 kOhm rhigh and 15.4 kOhm rppd over 28 kOhm
+xrv1a ib_cas mult_mid gnd rhigh w=0.5u l=2.3u
+xrv1b mult_mid mult_base gnd rppd w=0.5u l=30u
 xrv2 mult_base gnd gnd rhigh w=0.5u l=8.55u
 * 1.35 pF, the outer capacitor of each C-R-C network
-xcvc ib_cas gnd cap_cmim w=30u l=30u
+xcvc ib_cas rr cap_cmim w=30u l=30u
 
 * cascode base bypass
-* Each bypass must abut its cascode. 5 pH in series with it lowers the stage-1 mu to 1.02 at
-* fast_cold and code 15, and 7 pH to 0.95. 30 Ohm between the bypass and xcvc damps their resonance.
+* Half of each bypass returns to its stage's decoupled supply (vd1, vd2), so the loop from the
+* cascode base through the collector load closes inside the core and no ground line lies in it.
+* Returned to gnd alone, the bypass took stage-1 mu to 0.78 at fast_cold, code 15, every line doubled.
+* The two halves stand side by side over the cascode, each 8.6 um wide, so both abut its base.
+* 30 Ohm between the bypass and xcvc damps their resonance.
 xrk1 ib_cas k1 gnd rsil w=2u l=7.36u
-* 600 fF at xq2
-xck1 k1 gnd cap_cmim w=20u l=20u
+* 303 fF each at xq2
+xck1 k1 rk1 cap_cmim w=8.6u l=23.3u
+xck1s k1 vd1 cap_cmim w=8.6u l=23.3u
 xrk2 ib_cas k2 gnd rsil w=2u l=7.36u
-* 600 fF at xq4
-xck2 k2 gnd cap_cmim w=20u l=20u
-
-* estimated wire loads, 20 um at 0.1 fF/um, 5 um at the cascode junctions
-cw_b1 b1 gnd 2f
-cw_j1 j1 gnd 0.5f
-cw_c1 c1 gnd 2f
-cw_b2 b2 gnd 2f
-cw_j2 j2 gnd 0.5f
-cw_c2 c2 gnd 2f
-cw_out pad_out gnd 2f
+* 303 fF each at xq4
+xck2 k2 rk2 cap_cmim w=8.6u l=23.3u
+xck2s k2 vd2 cap_cmim w=8.6u l=23.3u
 .ends lna_core

@@ -46,8 +46,8 @@ xbuf_ref buf_ref buf_ref 0 0 sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=
 .control
 set numdgt=4
 let nominal = vector(6)
-let nominal[0] = 315u
-let nominal[1] = 440u
+let nominal[0] = 262u
+let nominal[1] = 210u
 let nominal[2] = 100u
 let nominal[3] = 300u
 let nominal[4] = 100u
@@ -133,15 +133,15 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let lna1_ua[$code] = i(vmeas_lna1)*1e6
   let lna2_ua[$code] = i(vmeas_lna2)*1e6
 end
-let lna1_ratio = lna1_ua/400
-let lna2_ratio = lna2_ua/550
+let lna1_ratio = lna1_ua/262
+let lna2_ratio = lna2_ua/210
 print lna1_ua lna1_ratio lna2_ua lna2_ratio
 let step_ua = lna1_ua[1,15] - lna1_ua[0,14]
 let step_min = vecmin(step_ua)
 let step_max = vecmax(step_ua)
-echo "bias_dc: ib_lna1 step from $&step_min to $&step_max uA, nominal 15 uA"
+echo "bias_dc: ib_lna1 step from $&step_min to $&step_max uA, nominal 9.4 uA"
 
-* compliance of ib_cas at code 8
+* compliance of ib_cas at code 8, with the saturation voltage of its pMOS
 alter vtrim3 dc = $&vdd
 alter vtrim2 dc = 0
 alter vtrim1 dc = 0
@@ -156,7 +156,8 @@ foreach point 0 1 2 3
   op
   let cas_ua[$point] = i(vload_cas)*1e6
 end
-echo "bias_dc: ib_cas against VDS"
+let cas_vdsat = @n.xbias.xout_cas.nsg13_hv_pmos[vdss]
+echo "bias_dc: ib_cas against VDS, VDS(sat) $&cas_vdsat V"
 print cas_vds cas_ua
 .endc
 .end
