@@ -6,55 +6,63 @@
 .subckt mixer rf lo_p lo_n if_p if_n ib_mix ib_lo vlo vcc gnd
 
 * input match
-* The 56 ohm shunt sets the 50 ohm match, and the coil tunes out the
-* capacitive tap. The tap (xcdc over xcbase and the base) puts the base
-* 16 dB below rf, so the chain gain lands near -4.3 dB at tt.
-xlsh rf gnd gnd coil l=200p q=15
-* 56 ohm rsil. Its +3100 ppm/K lifts the voltage at rf, and so the gain,
-* by about 1.2 dB from -20 to 85 C. rsil also rises at the slow corner,
-* where rhigh in xre1 costs gain, so the two process shifts partly cancel.
-* S11 stays below -13 dB from 41 to 76 ohm (fast_cold to slow_hot).
-xrt rf gnd gnd rsil w=2u l=15u
-* DC block and upper tap, about 40 fF
-xcdc rf base cap_cmim w=5u l=5u
-* lower tap to gnd, about 170 fF
-xcbase base gnd cap_cmim w=10.5u l=10.5u
+* Series 28 fF and a 260 pH shunt coil step 50 ohm up to the 255 ohm of the
+* degeneration and transconductor. S11 stays below -11 dB from 57 to 64 GHz
+* at every corner.
+xcs rf match cap_cmim w=4.3u l=4.3u
+xlsh match gnd gnd coil l=260p
+
+* degeneration
+* The transconductor is common base, so this resistor sets its input
+* resistance and carries the whole signal current, 4.4 mA peak at +4 dBm.
+* It lets the mixer take +2 to +4 dBm at 1 dB compression with no attenuator
+* ahead of it, for about 1.5 dB of noise. Half is rhigh, whose -2300 ppm/K
+* lifts the gain 0.5 dB from -20 to 85 C. The other half is rppd, because
+* rhigh moves 25 % with process and alone left S11 at -10.7 dB at slow_cold.
+xrdeg match degen gnd rppd w=2u l=0.61u
+xrdeg2 degen emit gnd rhigh w=10u l=0.79u
 
 * transconductor
-* Nx 4 at 0.75 mA/Nx, sizing table tt_27C row nx4_j0.75, fT 266 GHz
+* Nx 4 at 0.82 mA/Nx, sizing table tt_27C row nx4_j0.75, peaks near 2 mA/Nx
+* at compression
 xq1 tail base emit gnd npn13G2 Nx=4
-* 22.8 ohm rhigh degeneration, 68 mV at 3 mA. Its -2300 ppm/K against xrt
-* and the rsil loads makes the mixer gain rise about 3.9 dB from -20 to 85 C.
-xre1 emit gnd gnd rhigh w=36.8u l=0.5u
+* 1 pF base bypass, 2.6 ohm at 60 GHz
+xcb base gnd cap_cmim w=26u l=26u
+
+* emitter DC path
+* 400 pH choke, 150 ohm at 60 GHz beside the 17 ohm emitter input
+xlchoke emit choke gnd coil l=400p
+* 26 ohm rsil, 86 mV at 3.3 mA. The mirror puts a nearly fixed voltage over
+* this rsil, so the current falls as the rsil loads rise, and their DC drop
+* stays within 0.35 to 0.46 V over the corners instead of reaching 0.59 V at
+* slow_hot.
+xredc choke gnd gnd rsil w=4u l=13.6u
+* 1.35 pF keeps the resistor's noise off the emitter
+xcedc choke gnd cap_cmim w=30u l=30u
 
 * transconductor bias
 * Nx 1 at 0.30 mA, row nx1_j0.25 is the nearest
 xqref ib_mix refbase refemit gnd npn13G2 Nx=1
-* 370 ohm, sets 3.0 mA in xq1 at 10 times the current and 2.5 times the
-* density of xqref. The reference is 111 ohm rhigh over 259 ohm rppd because
-* an all-rhigh reference lets the PTAT VBE difference pull xq1 down 16 %
-* when hot. This blend holds xq1 within 3 % from -20 to 85 C and keeps
-* 2.85 mA at slow_cold.
-xreref refemit refmid gnd rhigh w=7.6u l=0.5u
-xreref2 refmid gnd gnd rppd w=1u l=0.735u
-* 2.1 kohm base feed, isolated from RF by xcbase
-xrb ib_mix base gnd rppd w=1u l=8u
-* 21 kohm, ten times xrb, cancels the base-current drop of xrb
-xrbref ib_mix refbase gnd rppd w=1u l=80u
+* 420 ohm rppd, 126 mV at 0.3 mA, sets 3.3 mA in xq1 at tt, 3.9 mA at
+* fast_cold and 2.8 mA at slow_hot
+xrref refemit gnd gnd rppd w=1u l=1.36u
+* 330 ohm base feed. A low feed lets the average current rise with drive,
+* which moves the compression point up by about 0.1 dB.
+xrb ib_mix base gnd rppd w=1u l=1u
+* 2.7 kohm, eight times xrb, cancels most of its base-current drop
+xrbref ib_mix refbase gnd rppd w=1u l=10u
 
 * switching pair
-* Nx 2, 3 mA in the on device, row nx2_j1.50 near peak fT
-xq2 if_p lo_p tail gnd npn13G2 Nx=2
-xq3 if_n lo_n tail gnd npn13G2 Nx=2
+* Nx 3 at 1.1 mA/Nx in the on device, row nx4_j1.00 is the nearest
+xq2 if_p lo_p tail gnd npn13G2 Nx=3
+xq3 if_n lo_n tail gnd npn13G2 Nx=3
 
 * loads and IF filter
-* 268 ohm rsil, 0.40 V drop at 1.5 mA, +3100 ppm/K lifts gain when hot.
-* A larger load needs less signal current for the same IF swing, so the
-* chain still gives -3.6 dBm at 1 dB compression at slow_cold, where the
-* transconductor current is lowest.
-xrlp vcc if_p gnd rsil w=1u l=37.7u
-xrln vcc if_n gnd rsil w=1u l=37.7u
-* about 220 fF each, pole near 2.7 GHz, LO feedthrough down 27 dB
+* 242 ohm rsil, 0.40 V drop at tt. Its +3100 ppm/K lifts the gain 2.8 dB
+* from -20 to 85 C.
+xrlp vcc if_p gnd rsil w=1u l=34u
+xrln vcc if_n gnd rsil w=1u l=34u
+* about 220 fF each, pole near 2.8 GHz
 xcfp if_p gnd cap_cmim w=12u l=12u
 xcfn if_n gnd cap_cmim w=12u l=12u
 
@@ -62,9 +70,8 @@ xcfn if_n gnd cap_cmim w=12u l=12u
 * Nx 1 at about 48 uA, below the lowest table row, DC only
 xqlo ib_lo lobase gnd gnd npn13G2 Nx=1
 * 13.5 kohm rsil over 3.8 kohm rhigh and 12.3 kohm rsil, vlo at 1.84 VBE of
-* xqlo, about 1.58 switch VBE. The rhigh share raises the ratio from 1.78
-* at -20 C to 1.89 at 85 C, so xq1 keeps 0.45 V of VCE when hot while
-* ib_lo stays at 1.46 V or below at slow_cold.
+* xqlo. The tail then sits about 0.55 V above gnd, so xq1 keeps 0.48 V of
+* VCE and the switches 0.53 V at slow_cold, while ib_lo stays at 1.45 V.
 xr1 ib_lo lobase gnd rsil w=0.5u l=999u
 xr2 lobase lomid gnd rhigh w=0.5u l=1.08u
 xr2b lomid gnd gnd rsil w=0.5u l=909u
@@ -74,10 +81,12 @@ xrlo ib_lo vlo gnd rsil w=0.5u l=7u
 xclo vlo gnd cap_cmim w=25u l=25u
 
 * estimated wire loads, TopMetal1 at about 0.1 fF/um
-* base 15 um
-cwbase base gnd 1.5f
+* match node 20 um
+cwmatch match gnd 2f
+* base 10 um
+cwbase base gnd 1f
 * junction node 20 um
 cwtail tail gnd 2f
-* emitter 10 um
-cwemit emit gnd 1f
+* emitter 20 um
+cwemit emit gnd 2f
 .ends mixer

@@ -14,11 +14,11 @@ IF buffer gain, drift and compression
 vsup vcc 0 {vdd}
 ibuf vcc ib_buf dc 500u
 
-* drive 500 MHz at the mixer's output level and through its 268 ohm loads
+* drive 500 MHz at the mixer's output level and through its 242 ohm loads
 vin_p drive_p 0 dc {vdd-0.4} sin({vdd-0.4} 10m 500meg)
 vin_n drive_n 0 dc {vdd-0.4} sin({vdd-0.4} -10m 500meg)
-rsrc_p drive_p in_p 268
-rsrc_n drive_n in_n 268
+rsrc_p drive_p in_p 242
+rsrc_n drive_n in_n 242
 
 * place the buffer
 xbuf in_p in_n out_p out_n ib_buf vcc 0 if_buffer
@@ -60,14 +60,14 @@ let tail_vds = $tail_value
 let pin_ib_buf = $pin_value
 let out_dc = $out_value
 
-* raise the input in 25 mV steps until the gain is 1 dB down
+* raise the input in 50 mV steps until the gain is 1 dB down
 echo "compression"
-let amp = 0.05
+let amp = 0.1
 let last_out = 0
 let last_gain = gain_db
 let p1db_out_dbm = 0
 let found = 0
-while amp < 0.61
+while amp < 1.21
   let half = amp / 2
   let neg = -half
   alter @vin_p[sin] = [ $&in_dc $&half 500e6 ]
@@ -93,7 +93,7 @@ while amp < 0.61
   end
   let last_out = out_amp
   let last_gain = step_gain
-  let amp = amp + 0.025
+  let amp = amp + 0.05
 end
 if found = 0
   echo "compression point not reached"

@@ -6,6 +6,7 @@ Mixer and IF buffer conversion gain
 .lib cornerHBT.lib hbt_typ
 .temp 27
 .param vdd=1.8
+.csparam vdd={vdd}
 
 .include ../../models/passives.sp
 .include ../../cells/mixer.sp
@@ -42,7 +43,8 @@ rload if_p if_n 100
 cload_p if_p 0 0.3p
 cload_n if_n 0 0.3p
 
-.options method=gear reltol=1e-4
+* Gear damps the 60 GHz resonators and reads the gain about 0.2 dB low.
+.options method=trap reltol=1e-4
 
 .control
 * measure both port matches at the operating point, LO at rest
@@ -81,13 +83,14 @@ meas tran mix_sin_int integ mix_sin from=4n to=6n
 let mix_amp = sqrt(mix_cos_int^2 + mix_sin_int^2) / 1n
 let mixer_gain_db = 20 * log10(mix_amp / 6.32m) + 3.01
 
-* record LO swing and supply current
+* record LO swing, supply current and IF offset
 let lo_diff = v(lo_p) - v(lo_n)
 meas tran lo_peak max lo_diff from=5n to=6n
 meas tran supply_current avg i(vsup) from=4n to=6n
 let supply_ma = -1000 * supply_current
+meas tran if_offset avg if_diff from=4n to=6n
 
-* scan the collector-emitter voltage of every npn13G2
+* scan the collector-emitter voltage of every npn13G2 over the whole run
 let vce_q1 = v(xmix.tail) - v(xmix.emit)
 let vce_q2 = v(mix_p) - v(xmix.tail)
 let vce_q3 = v(mix_n) - v(xmix.tail)
@@ -95,17 +98,13 @@ let vce_qref = v(ib_mix) - v(xmix.refemit)
 let vce_qlo = v(ib_lo)
 let vce_q5 = v(if_n) - v(xbuf.emit_p)
 let vce_q6 = v(if_p) - v(xbuf.emit_n)
-meas tran vce_q1_min min vce_q1 from=2n to=6n
-meas tran vce_q1_max max vce_q1 from=2n to=6n
-meas tran vce_q2_min min vce_q2 from=2n to=6n
-meas tran vce_q2_max max vce_q2 from=2n to=6n
-meas tran vce_q3_max max vce_q3 from=2n to=6n
-meas tran vce_qref_max max vce_qref from=2n to=6n
-meas tran vce_qlo_max max vce_qlo from=2n to=6n
-meas tran vce_q5_min min vce_q5 from=2n to=6n
-meas tran vce_q5_max max vce_q5 from=2n to=6n
-meas tran vce_q6_max max vce_q6 from=2n to=6n
-meas tran tail_vds_min min v(xbuf.emit_p) from=2n to=6n
+meas tran vce_q1_max max vce_q1
+meas tran vce_q2_max max vce_q2
+meas tran vce_q3_max max vce_q3
+meas tran vce_qref_max max vce_qref
+meas tran vce_qlo_max max vce_qlo
+meas tran vce_q5_max max vce_q5
+meas tran vce_q6_max max vce_q6
 let vce_max = max(vce_q1_max, vce_q2_max)
 let vce_max = max(vce_max, vce_q3_max)
 let vce_max = max(vce_max, vce_qref_max)
@@ -113,12 +112,19 @@ let vce_max = max(vce_max, vce_qlo_max)
 let vce_max = max(vce_max, vce_q5_max)
 let vce_max = max(vce_max, vce_q6_max)
 
+* record headroom once settled
+meas tran vce_q1_min min vce_q1 from=4n to=6n
+meas tran vce_q2_min min vce_q2 from=4n to=6n
+meas tran vce_q5_min min vce_q5 from=4n to=6n
+meas tran tail_vds_min min v(xbuf.emit_p) from=4n to=6n
+meas tran mix_out_dc avg v(mix_p) from=4n to=6n
+let load_drop = vdd - mix_out_dc
+
 * record pin voltages
 meas tran pin_ib_mix avg v(ib_mix) from=4n to=6n
 meas tran pin_ib_lo avg v(ib_lo) from=4n to=6n
 meas tran pin_ib_buf avg v(ib_buf) from=4n to=6n
 meas tran pin_vlo avg v(vlo) from=4n to=6n
-meas tran mix_out_dc avg v(mix_p) from=4n to=6n
 meas tran if_out_dc avg v(if_p) from=4n to=6n
 
 echo "results"
@@ -126,8 +132,8 @@ let s11_db_60g5 = $s11_value
 let s11_db_worst = $s11_worst_value
 let lo_s22_db_60g = $lo_value
 print s11_db_60g5 s11_db_worst lo_s22_db_60g
-print gain_db mixer_gain_db if_amp lo_peak supply_ma
-print vce_max vce_q1_min vce_q2_min vce_q5_min tail_vds_min
+print gain_db mixer_gain_db if_amp lo_peak supply_ma if_offset
+print vce_max vce_q1_min vce_q2_min vce_q5_min tail_vds_min load_drop
 print pin_ib_mix pin_ib_lo pin_ib_buf pin_vlo mix_out_dc if_out_dc
 .endc
 
