@@ -42,12 +42,25 @@ def table(header, rows):
     return "\n".join(lines)
 
 
+def netlists(run):
+    """Which cells a bench simulated as extracted from their layout, and which as schematics."""
+    extracted, schematic = [], []
+    for line in open(os.path.join(run, "spec", "lna", "tt", "cells.spice")):
+        found = re.fullmatch(r"\* (\w+)(, extracted by \w+)?", line.strip())
+        if found:
+            (extracted if found[2] else schematic).append(found[1])
+    if not extracted and not schematic:
+        raise ReportError(f"{run}: the lna bench's cells.spice names no cell")
+    return extracted, schematic
+
+
 def generate(run, label):
     report = json.load(open(os.path.join(run, "report.json")))
-    with open(os.path.join(run, "spec", "values.csv")) as handle:
-        netlists = {row["netlist"] for row in csv.DictReader(handle)}
-    source = " and ".join(sorted(netlists))
-    parts = [f"Figures from {label}, simulated on the {source} netlists. "
+    extracted, schematic = netlists(run)
+    source = (f"{', '.join(extracted)} extracted from its layout" if extracted else "") + \
+        (" and " if extracted and schematic else "") + \
+        (f"{', '.join(schematic)} as schematics" if schematic else "")
+    parts = [f"Figures from {label}, simulated with {source}. "
              "signoff/pending lists what is not met."]
 
     # Trim and conversion
@@ -72,17 +85,18 @@ def generate(run, label):
     # LNA
     rows = []
     keys = ["trim_code", "s21_db", "s11_db", "nf_db", "mu_min", "stage_mu_min", "mu_min_lines2x",
-            "s22_1ghz", "s22_10ghz", "s22_110ghz"]
+            "stage_mu_min_lines2x", "s22_1ghz", "s22_10ghz", "s22_110ghz"]
     for corner in CORNERS:
         values = point(run, "lna", corner, keys)
         rows.append([corner, f"{values['s21_db']:.2f}", f"{values['s11_db']:.2f}", f"{values['nf_db']:.2f}",
-                     f"{values['mu_min']:.3f}", f"{values['stage_mu_min']:.3f}", f"{values['mu_min_lines2x']:.3f}",
+                     f"{values['mu_min']:.3f}", f"{values['stage_mu_min']:.3f}",
+                     f"{values['mu_min_lines2x']:.3f} / {values['stage_mu_min_lines2x']:.3f}",
                      f"{values['s22_1ghz']:.3f} / {values['s22_10ghz']:.3f} / {values['s22_110ghz']:.3f}"])
     parts.append("### LNA\n\nS21 and noise figure at 60 GHz and S11 from 57 to 64 GHz are taken at the trimmed "
                  "code. mu is the least from 1 to 110 GHz over all 16 codes, for the whole LNA, for each stage "
                  "cut at the interstage plane, and with every line inductance doubled. |S22| is the largest "
                  "over the codes. The noise figure is referred to a 50 Ω source at 290 K.\n\n" + table(
-                     ["Corner", "S21 (dB)", "S11 (dB)", "NF (dB)", "mu", "stage mu", "mu, lines x2",
+                     ["Corner", "S21 (dB)", "S11 (dB)", "NF (dB)", "mu", "stage mu", "mu / stage mu, lines x2",
                       "abs(S22) at 1 / 10 / 110 GHz"], rows))
 
     # Supply rejection
@@ -91,11 +105,15 @@ def generate(run, label):
                         if name.startswith("tt_sample_")]
     keys = ["psrr_10mhz_db", "psrr_50mhz_db", "psrr_200mhz_db", "psrr_db"]
     for name in points:
-        values = point(run, "psrr", name, keys)
-        rows.append([name.replace("_", " ")] + [f"{values[key]:.1f}" for key in keys])
-    parts.append("### Supply rejection\n\n10 mV tones at 10, 50 and 200 MHz on vcc, LO running, RF off, at the "
-                 "trimmed code. Samples are fixed-seed mismatch draws at tt.\n\n" + table(
-                     ["Corner", "10 MHz (dB)", "50 MHz (dB)", "200 MHz (dB)", "Least (dB)"], rows))
+        values = point(run, "psrr", name, keys + ["trim_code", "dc_offset_mv"])
+        rows.append([name.replace("_", " "), f"{values['trim_code']:.0f}"]
+                    + [f"{values[key]:.1f}" for key in keys] + [f"{values['dc_offset_mv']:+.2f}"])
+    parts.append("### Supply rejection and IF offset\n\n10 mV tones at 10, 50 and 200 MHz on vcc, LO running, RF "
+                 "off, at the trimmed code, which each sample finds for itself. Samples are fixed-seed mismatch "
+                 "draws at tt. The IF offset is the differential DC output over the same window. The bench's "
+                 "numerical floor is near 54 dB (design notes, Benches).\n\n" + table(
+                     ["Corner", "Trim code", "10 MHz (dB)", "50 MHz (dB)", "200 MHz (dB)", "Least (dB)",
+                      "IF offset (mV)"], rows))
     return "\n\n".join(parts)
 
 
