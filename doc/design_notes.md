@@ -22,6 +22,10 @@ Each entry is a failure met while building Pegarx, with its cause and the fix th
 
 **A sweep of two points can hold one.** `ac lin 2 59e9 60e9` returned a single point in ngspice 45, because the last point fell past the stop frequency by rounding. Every reader of sweep data (pegarx/wrdata.py) checks the row count and the end frequencies, so a short sweep fails instead of passing.
 
+**The bias block cost most of each transient's CPU.** The first DAC had seven offset cells and one switch per unit cell, 56 PSP devices in all. With one offset device, one switch per bit and each bit merged into one sink of the bit's width, the block has 22 PSP devices. The kit draws a sg13_hv device's mismatch from its own area, so a merged bit matches as its units would (code-step error rms 3.5 % merged against 4.7 % as units over eight samples).
+
+**Wider low-compliance pMOS couple more supply ripple.** Doubling the finger width of the ib_cas and ib_lo mirrors, for 0.16 V of VDS(sat) at slow_cold, raised the 200 MHz ripple on ib_cas from 0.67 % to 1.21 % for 10 mV on vcc.
+
 **A cell that uses a model subcircuit must carry it.** signoff refused the mixer because its schematic used the coil model without defining it, although the configuration's [spice] include holds it. The mixer now includes models/passives.sp itself, which ngspice reports as a redefinition and accepts.
 
 ## LNA
@@ -34,13 +38,45 @@ Each entry is a failure met while building Pegarx, with its cause and the fix th
 
 **A floating cut port.** DC-blocking both ports at the interstage cut left is2 with no DC path, and the operating point fell back to a transient one. Only the stage-1 side (is1) is DC-blocked in the stage bench.
 
-**Cascode base inductance.** At fast_cold and code 15, 5 pH in series with the cascode base bypass lowers stage-1 mu to 1.02, and 7 pH to 0.95. Series base resistors and supply traps made it worse or cost gain. The bypass must abut the device in the layout, closer than the 10 µm of the plan. This stays open until the core is drawn.
+**Cascode base inductance.** At fast_cold and code 15, 5 pH in series with the cascode base bypass lowers stage-1 mu to 1.02, and 7 pH to 0.95. Series base resistors and supply traps made it worse or cost gain. The bypass must abut the device in the layout, closer than the 10 µm of the plan.
+
+**The bypass return through its own line was unstable.** With every RF return leaving the core through a port and a 10 µm line, stage-1 mu was 0.983 at fast_cold and code 15, and 0.708 with the lines doubled. Series base resistors (10 and 40 Ω), 5 Ω in series with the bypass or with the supply decoupling, and an R-C snubber on the collector all failed or cost up to 13 dB of gain. A smaller bypass (300 fF) helped stage 1 and made stage 2 unstable in band at 150 fF. Half of each bypass now returns to the stage's own decoupled supply node (vd1, vd2), so the loop from the cascode base through the collector load closes inside the core, and the other half returns through rk1 or rk2. Each stage's mu is at least 1.029 with every line doubled.
+
+**The corners' gain peaks sat apart.** The first landing peaked at 56.5 GHz at tt and 53.5 GHz at ss, so at 60.5 GHz the slow process lost about 3 dB to detuning as well as to its fT, and the spread at one code was 7.2 dB from ss to ff. The networks were retuned so that every process peaks near 60.5 GHz, which cut the spread at equal current to 1.4 to 1.9 dB, with a Nelder-Mead search over the coils and capacitors whose objective held the slow_hot gain and noise figure, the spread, S11, S22, |S22| over frequency and mu.
+
+**The cascode made most of the noise at slow_hot.** With 16 input devices the stage-1 cascode gave 30 % of the output noise through the capacitance at j1, more than the input devices. Ten input emitters at a higher density gave 0.34 dB less noise figure.
+
+**The mirror expansion fell short of its hand formula.** The stage current grew only about half as fast in the exponent as Iref·Re/VT, and the ratio from code 0 to 15 saturated near 3.0 (stage 1) and 2.4 (stage 2), because the stage base current rises along its 1 kΩ feed while the reference's does not. The trim law was set from simulated currents, not by hand.
+
+**Stage-2 VCE with RF.** At 1.89 V, fast_cold and the trimmed code, the stage-2 cascode reached 1.54 V with a 10 Ω supply resistor. 20 Ω gives 1.47 V, and the regrouped core reaches 1.45 V at slow_cold and 1.89 V.
+
+**Grouping and extraction moved the tuning up.** The networks tuned for Nx 1 devices with estimated wire loads peaked at 62.5, 65.5 and 68.5 GHz (ss, tt, ff) once the stages were regrouped into Nx 5 and Nx 8 devices and extracted, and the trim window closed. The networks were retuned on the extracted core with the bias block and real codes.
+
+**Fewer instances detune more with mismatch.** The kit draws each npn13G2 instance's area with a 10 % sigma, which scales its capacitances and detunes the networks. Over the eight tt samples the LNA gain moved by rms 0.55 dB with Nx 1 devices and 0.87 dB with three instances a stage. The grouping was kept because each instance costs a whole-receiver transient as much as a PSP device, and every sample still trims to codes 3 to 8.
+
+**The lower cascode device lost headroom when hot.** vcas, 1.71 VBE of the multiplier, fell faster with temperature than the cascode's VBE, and the lower devices had 0.39 to 0.43 V at slow_hot. An upper arm of rppd alone made slow_cold worse, because rppd and rhigh move differently with the resistor corner. The upper arm is rhigh and rppd in series, which keeps the lower devices at 0.47 V or more from slow_cold to slow_hot. That raised the multiplier's own VCE to 1.53 V at fast_cold, so a 2.4 kΩ collector resistor holds it at 1.39 V.
+
+**Mismatch samples follow the netlist order.** Adding one resistor to the core changed every sample's draws, because the kit draws mismatch in instance order. Samples are comparable only on one netlist.
+
+## Layout
+
+**Nx 1 arrays were slow and heavy.** The first drawing placed the kit's Nx 1 npn13G2 cell from sg13g2_pr.gds in arrays of 24 a stage. Its extraction held 39 npn13G2 instances, which made every whole-receiver transient about 74 % slower, and 40 to 45 fF on the base and emitter nets. The stages are drawn from the kit's npn13G2 PCell at Nx 5 and Nx 8, which signoff reads as one device of that Nx. The extraction holds 13 instances and 5 to 15 fF on those nets.
+
+**Neighbouring npn13G2 cells broke Act.b and pSD.b.** Cells placed at 6.5 to 7.0 µm left their outer Activ and pSD rings 0.2 to 0.3 µm apart. Abutted or shared rings pass.
+
+**TopVia1 enclosure and off-grid vias.** The script's via function enclosed TopVia1 by 0.1 µm where TopMetal1 needs 0.42 µm (408 errors), and centred via arrays landed on 2.5 nm (1,152 errors). It now encloses TopVia1 by 0.42 µm, and every coordinate is snapped to 5 nm.
+
+**A split junction net.** Each row's input collectors were joined only to that row's cascode emitters, so j1 came out as four nets in LVS. A strap joins all rows.
+
+**Series resistors in the wrong order.** The layout put rppd at the multiplier's base and rhigh at ib_cas, the schematic the other way. netgen does not merge series resistors of different kinds, so the schematic follows the layout.
+
+**LVS refused the estimated wire loads.** A drawn block's schematic may hold no ideal element, so lna_core lost its estimated wire loads once drawn.
 
 ## Mixer, balun and buffer
 
 **No LO at the switches.** The first balun model wound both secondary halves from their outer ends towards the centre tap, so lo_p and lo_n moved in phase and the LO difference was 0.26 µV. The second half now runs from the centre tap to s2, and a test (tests/test_passives.py) checks that the halves are in antiphase.
 
-**Conversion gain 13 dB too high.** A conjugate match at 60 GHz multiplies the base voltage by the match Q, and resistive degeneration only adds capacitive reactance. The input is now a resistive 56 Ω shunt with a capacitive tap that puts the base 16 dB below rf.
+**Conversion gain 13 dB too high.** A conjugate match at 60 GHz multiplies the base voltage by the match Q, and resistive degeneration only adds capacitive reactance. The first mixer used a resistive 56 Ω shunt with a capacitive tap that put the base 16 dB below rf, which cost about 23 dB of double-sideband noise figure in the mixer and buffer. The common-base transconductor below replaced it.
 
 **vlo too low.** At 1.55 VBE the multiplier gave 1.16 V and left the transconductor 0.35 V of VCE, because the multiplier device at 25 µA has 0.12 V less VBE than the switches. vlo is now about 1.84 VBE of its own device.
 
@@ -54,12 +90,34 @@ Each entry is a failure met while building Pegarx, with its cause and the fix th
 
 **Gain drift with temperature.** With the first mixer and buffer the whole receiver lost 2.6 dB from −20 to 85 C at one code (ss, 1.71 V), because the LNA alone loses about 4.7 dB while the chain gained only 2.1 dB. The mixer now has an rsil input shunt, rhigh degeneration and rsil loads, and the chain rises 4.0 to 4.2 dB, which leaves −0.57 dB of drift at code 8. Three designs were rejected on the way. An all-rhigh mirror reference let the transconductor current fall 16 % when hot, an all-rppd reference left it 9 % low at slow, and rhigh degeneration in the buffer moved the gain at 27 C by ±1.4 dB with process because the fixed IF load dominates the buffer's load.
 
+**A matched common-emitter transconductor could not take +2 dBm.** Output compression at −4 dBm with about −5 dB of mixer and buffer gain needs about +2 dBm available at the mixer input (+3 to +4 dBm at fast_cold). At 60 GHz the npn13G2's current gain is only about 4.4, so a matched common-emitter stage at 3 mA clips near −14 dBm of input, and an emitter coil large enough to lift its input resistance would need nanohenries. The transconductor is now common base: a reactive step-up match (28 fF series, 260 pH shunt coil) feeds the emitter through 238 Ω of rppd and rhigh, which set both the input resistance and the swing at compression. Nothing attenuates the signal ahead of the device. A capacitor from base to emitter, tried first to lower the current gain, sat outside the device's base and emitter resistance and acted as a tap (22 dB front-end noise figure).
+
+**Fixed transconductor current and rsil loads.** The load drop reached 0.59 V at slow_hot and left the buffer tail at 0.29 V of VDS, at its knee. The transconductor's mirror now holds a nearly fixed 86 mV over an rsil in the emitter's DC path, so its current follows 1/rsil like the loads' conductance, and the drop stays within 0.35 to 0.46 V at every corner.
+
+**Buffer offset.** With one Nx 8 instance a side, the buffer's VBE mismatch dominated the IF offset (−14 mV at tt sample 1 after settling). Each side is now two Nx 4 instances, the degeneration is 73 Ω, and the mixer loads drop less, so the worst of the eight samples is 5.6 mV in the receiver.
+
+**Held switches unbalanced the noise bench.** With one switch fully on, the DC-coupled buffer sat 0.8 V off balance with half of it off, and the IF-side noise read 2.5 times too low. A noiseless bench current between the mixer outputs restores the balanced operating point. Holding only the two switched states also missed the switching pair's noise at the LO crossings (40 % of the IF-side noise), so the estimate averages 17 held LO phases.
+
+**OSDI noise totals by device were wrong.** The parent noise vector of a PSP device read ten times its parts. The noise estimate sums only the front-end devices, whose parents agree with their parts, and takes the IF side as the total less the front end.
+
+**LO common-mode capacitors cost compression.** Capacitors from each balun secondary end to gnd hold the transconductor's VCE above 0.47 V at the LO crossings at fast_cold (it dips to 0.29 V without them, where no limit applies), but they moved the output P1dB at fast_cold from −3.2 to −3.9 dBm. The 38 fF across the secondary was kept.
+
 **Transconductor VCE 0.42 V at slow_hot and fast_cold.** The rsil-only multiplier starved its device (3 µA at fast_cold) and its ratio did not move with temperature. Larger resistors with an rhigh share in the lower leg raise the ratio from 1.78 to 1.89 between −20 and 85 C.
 
 ## Trim
 
 **The trim range does not cover the process spread.** At 27 C and 1.8 V the conversion gain at one code is 3.2 dB below typical at ss and 2.4 dB above it at ff, nearly all from the npn13G2 corner (hbt wcs and bcs move the LNA by −3.1 and +3.2 dB, rsil and cap_cmim by 0.35 dB). The 16 dB target is not reached at ss even at code 15 (14.2 dB), and ff reaches 15.9 dB at code 0. A quadratic fit of gain against stage current (rms error 0.01 dB over two designs) puts the ss maximum near 15.6 dB at about twice the present top current, so no DAC law alone can trim ss to 16 dB. A stronger expansion in the mirror reference (emitter drop doubled, DAC range widened) was tried and rejected, because its first code steps grew to 0.78 dB against the 0.6 dB budget while ss still topped out at 14.8 dB. The range needs more chain gain or less npn13G2 corner sensitivity, and stays open.
 
-## Supply rejection bench
+## Benches
 
-**The time step is set by accuracy, not by the step limit.** The supply-rejection transient took about 270,000 points with a largest step of 0.8 ps or of 0.4 ps alike, and the 0.8 ps run took more CPU time (1075 s against 791 s) with more rejected steps. The bench uses 0.4 ps.
+The runs in this section were made on the circuit of commit 65af9c5 with the bench decks of this section.
+
+**Gear integration read the gain low.** With `method=gear` and a largest step of 0.4 ps the conversion gain at tt and code 7 read 16.06 dB. The same transient read 16.25 dB with gear at 0.2 ps, 16.27 dB with `method=trap` at 0.4 ps and 16.30 dB with trap at 0.2 ps, because gear damps the 60 GHz resonators of the LNA and the balun. The conversion and trim transients use trap at 0.4 ps, within about 0.04 dB of the finer step. A looser reltol of 1e-3 with larger steps (1 or 2 ps) read 1 to 2 dB low, so the gain transients keep reltol at 1e-4.
+
+**Windows opened inside the self-heating transient.** When the LO starts at time zero, the mixer switches and transconductor change temperature by 1 to 1.5 K with the npn13G2 time constant of about 5.2 ns. At tt sample 1 the operating point without LO is far from balanced (switches at 7.0 and 8.9 K of self-heating, buffer devices at 2.0 and 7.8 K), so the IF offset drifted for about 25 ns and the supply-rejection bench read 23.1 dB at 10 MHz. A window opened 25 ns after the start read 37.9, 36.2 and 34.9 dB at 10, 50 and 200 MHz (0.4 ps, reltol 1e-4), but 25 ns of settling in every transient was more CPU than the budget holds. Every bench now starts the LO once from the operating point for 3 ns, fits each npn13G2's temperature over the last nanosecond as a first-order rise with the time constant of the kit's model card (rth times cth), and starts its later transients with each device whose temperature moved held at its final value by `.ic` (pegarx/thermal.py). Devices that the LO does not move keep their own operating-point temperature, because that follows the trim code. At tt code 7 the pre-heated window 2 ns after the start read 16.276 dB, against 16.273 dB in the window at 38 ns of a 40 ns run started cold. At tt sample 1 with the supply tones at zero, the window from 2 ns held 2.2, 1.2 and 0.4 uV at 10, 50 and 200 MHz, against 109, 149 and 179 uV with the tones on, 34 dB and more below the response.
+
+**The pre-heat fit saw the IF tone.** With RF on during the pre-heat run, the 500 MHz product ripples the switch and buffer temperatures, and a fit over one nanosecond (half an IF period) put the two buffer devices 0.27 K apart at tt. The IF offset then read -0.46 mV where a balanced circuit gives 0. The pre-heat run has no RF, and the offset reads -0.05 mV.
+
+**Supply-rejection step and tolerance.** At tt sample 1, pre-heated and settled for 2 ns, the 100 ns window gave 39.3, 36.5 and 34.9 dB with trap at 0.4 ps and reltol 1e-4 in 520 s of CPU, 39.3, 36.3 and 34.6 dB at 0.8 ps and reltol 1e-3 in 284 s, 39.9, 36.8 and 34.8 dB at 1.0 ps in 182 s, and 40.6, 36.9 and 34.3 dB at 1.2 ps in 166 s. The DC offset moved from -13.4 mV at 0.4 ps to -14.5, -15.5 and -19.1 mV. The bench uses 0.8 ps and reltol 1e-3. Its floor is set by numerical error, not by the circuit: at tt without mismatch the output held about 18 uV at all three tones (a rejection of 54 dB), where the fine step gave a few uV. That floor moves a figure near the 25 dB limit (560 uV) by less than 0.3 dB.
+
+**The bias block took most of the CPU.** A 3 ns conversion transient took 12.4 s of CPU, 4.3 s with the bias block replaced by bench sources, and 8.9 s with the DAC's seven offset cells merged into one device and each bit's unit cells into one device of the bit's width. Drawing each LNA stage as Nx 1 instances (24 per stage) raised it to 15.5 s with the lean bias block, so the drawn stages use Nx 8 devices.
