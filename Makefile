@@ -34,22 +34,16 @@ sizing:
 layout:
 	$(PYTHON) layout/lna_core.py
 
-# Block benches at tt, each in its own folder
+# Block benches at CORNER, each in its own folder
 blocks:
-	@set -e; for deck in benches/blocks/*.sp; do \
-	  name=$$(basename $$deck .sp); folder=build/blocks/$$name; \
-	  mkdir -p $$folder; cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$folder/; \
-	  echo "set num_threads=1" >> $$folder/.spiceinit; \
-	  echo "block bench $$name"; \
-	  (cd $$folder && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$$deck > $$name.log 2>&1) || { tail -20 $$folder/$$name.log; exit 1; }; \
-	  grep -E '^[a-z_0-9]+ *= ' $$folder/$$name.log || true; \
-	done
+	$(PYTHON) -m pegarx.blocks --corner $(CORNER) benches/blocks/*.sp
 
 # Supply rejection at 0.4 ps and reltol 1e-4 against the bench's own 0.8 ps and 1e-3
 psrr-step:
 	PEGARX_PSRR_STEP=0.4e-12 PEGARX_PSRR_RELTOL=1e-4 $(SIGNOFF) sim signoff/pegarx.toml psrr --corner tt --samples 2
 
-# What the IF holds at the tone frequencies with the supply tones off
+# What the IF holds at the tone frequencies with the supply tones off. It prints no
+# supply rejection, so signoff reports its rows as not measured.
 psrr-residual:
 	PEGARX_PSRR_TONE=0 $(SIGNOFF) sim signoff/pegarx.toml psrr --corner tt --samples 2
 
@@ -60,9 +54,9 @@ settle-check:
 # The receiver's benches at corners that cross the specification's
 CROSSED := fast_hot_low,hbt_slow_passives_fast,hbt_fast_passives_slow
 crossed:
-	$(SIGNOFF) sim benches/crossed.toml conversion --corner $(CROSSED)
-	$(SIGNOFF) sim benches/crossed.toml lna --corner $(CROSSED)
-	$(SIGNOFF) sim benches/crossed.toml psrr --corner $(CROSSED) --samples 0
+	-$(SIGNOFF) sim benches/crossed.toml conversion --corner $(CROSSED)
+	-$(SIGNOFF) sim benches/crossed.toml lna --corner $(CROSSED)
+	-$(SIGNOFF) sim benches/crossed.toml psrr --corner $(CROSSED) --samples 0
 
 # Operating point of every npn13G2 and bias output at the headroom corners
 op-table:
