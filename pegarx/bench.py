@@ -61,7 +61,7 @@ def psrr(run, options):
     from . import psrr as bench, trim
 
     code, _ = trim.search(run)
-    figures = bench.measure(run, code, options.step, options.tone, options.reltol)
+    figures = bench.measure(run, code, options.step, options.tone, options.reltol, options.settle)
     figure("trim_code", code)
     for name, value in figures.items():
         figure(name, value)
@@ -104,7 +104,7 @@ def main(argv=None):
         run = Run()
         print(f"{options.bench}: corner {run.corner}, {run.temp:g} C, {run.vdd:g} V, in {run.folder}",
               flush=True)
-        print(f"{options.bench}: windows open {conversion.settings['settle'] * 1e9:g} ns after the start, "
+        print(f"{options.bench}: gain windows open {conversion.settings['settle'] * 1e9:g} ns after the start, "
               + ("from the temperatures that the LO sets" if conversion.settings["preheat"]
                  else "from the operating point's temperatures"), flush=True)
         globals()[options.bench](run, options)

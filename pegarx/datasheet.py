@@ -110,8 +110,8 @@ def generate(run, label):
                     + [f"{values[key]:.1f}" for key in keys] + [f"{values['dc_offset_mv']:+.2f}"])
     parts.append("### Supply rejection and IF offset\n\n10 mV tones at 10, 50 and 200 MHz on vcc, LO running, RF "
                  "off, at the trimmed code, which each sample finds for itself. Samples are fixed-seed mismatch "
-                 "draws at tt. The IF offset is the differential DC output over the same window. The bench's "
-                 "numerical floor is near 54 dB (design notes, Benches).\n\n" + table(
+                 "draws at tt. The IF offset is the differential DC output over the same window. Figures above "
+                 "about 55 dB lie near the bench's numerical floor (design notes, Benches).\n\n" + table(
                      ["Corner", "Trim code", "10 MHz (dB)", "50 MHz (dB)", "200 MHz (dB)", "Least (dB)",
                       "IF offset (mV)"], rows))
     return "\n\n".join(parts)

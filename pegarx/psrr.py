@@ -13,13 +13,15 @@ TONE_V = 0.01
 WINDOW = 100e-9
 SIGNALS = ["v(if_p)", "v(if_n)", "v(vcc)"]
 
-# Largest step, from the comparison in the design notes (Benches), with the tolerance that
-# benches/psrr.sp sets. The transient starts at the temperatures that the LO sets, so it
-# settles within the conversion bench's settling time.
+# Largest step and settling, from the comparisons in the design notes (Benches), with the
+# tolerance that benches/psrr.sp sets. The transient starts at the temperatures that the LO
+# sets, but what the pre-heat leaves (about 10 uV of IF offset at tt sample 1) decays with
+# the self-heating time constant, and the window must not see it beside a few uV of response.
 STEP = 0.8e-12
+SETTLE = 15e-9
 
 
-def measure(run, code, step=None, tone_v=TONE_V, reltol=None):
+def measure(run, code, step=None, tone_v=TONE_V, reltol=None, settle=None):
     """Supply rejection at each tone, and the IF offset, at one trim code.
 
     With tone_v of zero the run measures what the output holds at the tone
@@ -27,7 +29,7 @@ def measure(run, code, step=None, tone_v=TONE_V, reltol=None):
     """
     folder = run.folder
     step = step or STEP
-    settle = conversion.settings["settle"]
+    settle = settle or SETTLE
     starts = conversion.initial_temperatures(run)
     params = dict(code_bits(code), vlo=LO_OPEN_V, vtone=tone_v, tstep=step, tstop=settle + WINDOW)
     setup = spice.write_setup(folder, "setup_psrr.spice", run.header, run.netlist, params)
@@ -40,7 +42,7 @@ def measure(run, code, step=None, tone_v=TONE_V, reltol=None):
         handle.write(".control\nsave " + " ".join(SIGNALS) + "\nrun\n"
                      "wrdata psrr_signals.txt " + " ".join(SIGNALS) + "\n.endc\n")
 
-    print(f"psrr: code {code}, tones {tone_v * 1e3:g} mV, step {step * 1e12:g} ps"
+    print(f"psrr: code {code}, tones {tone_v * 1e3:g} mV, window from {settle * 1e9:g} ns, step {step * 1e12:g} ps"
           + (f", reltol {reltol:g}" if reltol else "") + ", running", flush=True)
     _, cpu = spice.run(deck)
     time, signals = wrdata.read(os.path.join(folder, "psrr_signals.txt"), SIGNALS)
