@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work, and each fault found (DR-1 to DR-10) was fixed in the plan. A second reading of the plan added SR-1, and the first sign-off run added R-1. The table gives, for each case, the fix, the test or run that covers it, what that run showed, and what is still open. Figures come from the schematic netlists. "Run ae8c7ed" is the signoff run of commit ae8c7ed (``signoff run signoff/pegarx.toml``, all corners and eight mismatch samples), and its per-corner figures are in the datasheet.
+The plan was reviewed before design work, and each fault found (DR-1 to DR-10) was fixed in the plan. A second reading of the plan added SR-1, and the first sign-off run added R-1. The review of the first landing found LR-1 to LR-6, and the crossed corners were run once outside CI. The table gives, for each case, the fix, the test or run that covers it, what that run showed, and what is still open.
+
+"Run d429eb7" is the signoff run of commit d429eb7 (``bash .ci/run`` in a fresh clone, which runs ``signoff run`` on signoff/pegarx.toml and signoff/lna_core.toml). Its per-corner figures are in the datasheet. Every transient and every LNA row uses lna_core as extracted from its layout (capacitance only) with the schematic mixer, IF buffer and bias block, although signoff labels the pegarx rows "on the schematic" because their benches hold schematic cells. The other runs named below were made with the ``make`` targets on the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -16,39 +18,39 @@ The plan was reviewed before design work, and each fault found (DR-1 to DR-10) w
    * - DR-1
      - The trim range covers less than the process spread of gain at 27 C, so the code pins at 0 or 15 and the residual stays large.
      - high
-     - The LNA runs at 0.25 and 0.34 mA/Nx, where gain follows current, and its mirror references expand the DAC current. The DAC runs from 0.7 to 1.26 of nominal in 16 steps.
-     - conversion bench at four corners, run ae8c7ed; LNA block bench for the step size
-     - Codes 7 (tt), 15 (slow_cold, slow_hot) and 0 (fast_cold). Untrimmed gain 16.33, 12.49, 11.92 and 18.35 dB, trimmed 16.06, 13.73, 13.11 and 15.57 dB, spread 6.43 dB before and 2.95 dB after trim. The largest LNA step is 0.50 dB a code at tt. Open: the npn13G2 corner alone moves the LNA by -3.1 and +3.2 dB at 27 C, and the slow process cannot reach 16 dB at any current. Row trim_in_range is pending (design notes, Trim).
+     - The LNA networks are tuned so that every process peaks near 60.5 GHz, which cut the spread at one code from 7.2 to about 2 dB. The mirror references expand the DAC current, which runs from 0.57 to 1 of full scale. The trim target is 16 dB of conversion gain, near the middle of the window that every corner and sample reaches with codes 1 to 14.
+     - conversion bench at four corners and psrr bench at eight samples, run d429eb7
+     - Codes 6 (tt), 11 (slow_cold, slow_hot), 7 (fast_cold), and 3 to 9 over the samples. Gain at code 8 is 17.19, 14.67, 15.20 and 15.00 dB, trimmed 16.39, 15.45, 16.07 and 14.71 dB, a spread of 2.52 dB before and 1.68 dB after trim. The largest LNA step is 0.77 dB at a corner and 0.82 dB over the samples (LNA runs on the extracted core at 27 C). Nothing open at the specification's corners. The crossed corners pin the code (CC below).
    * - DR-2
-     - slow_cold and slow_hot share one code, and three HBT stages lose about 2.7 dB from -20 to 85 C.
+     - slow_cold and slow_hot share one code, and the HBT stages lose gain from -20 to 85 C.
      - high
-     - The mixer has an rsil input shunt, rhigh degeneration and rsil loads, so the mixer and buffer gain rises 4.0 dB (ss) from -20 to 85 C at fixed currents. No self-biased current source.
-     - conversion bench at slow_cold and slow_hot, run ae8c7ed; buffer block bench at -20 and 85 C
-     - Both corners trim to code 15. Gain 13.73 dB at slow_cold and 13.11 dB at slow_hot, a drift of 0.62 dB against the 1.6 dB budget. The buffer alone drifts +0.28 dB. Nothing open.
+     - The LNA's own drift is 3.45 dB at one code (LNA runs on the extracted core, ss, 1.71 V). The mixer's rhigh degeneration and rsil loads and the buffer's three-fifths rhigh degeneration raise the mixer and buffer by 3.95 dB from slow_cold to slow_hot. No self-biased current source.
+     - conversion bench at slow_cold and slow_hot, run d429eb7; mixer block bench at slow_cold and slow_hot (``make blocks CORNER=...``)
+     - Both trim to code 11. Gain 15.45 dB at slow_cold and 16.07 dB at slow_hot, a drift of -0.62 dB against the 1.6 dB budget. Nothing open.
    * - DR-3
      - Judged at the worst of 16 codes, LNA S21 at slow_hot falls to about 13 dB.
      - high
      - S21, S11 and noise figure are judged at the trimmed code and mu at every code.
-     - lna bench at four corners, run ae8c7ed
-     - S21 at the trimmed code is 16.57 dB at slow_hot and 20.64 to 21.99 dB elsewhere. mu over all codes is at least 1.251 (fast_cold). Nothing open.
+     - lna bench at four corners, run d429eb7
+     - S21 at the trimmed code is 19.38 dB at slow_hot and 19.88 to 22.59 dB elsewhere. mu over all codes is at least 1.301 (fast_cold). Nothing open.
    * - DR-4
      - mu can never exceed 1/\|S22\|, and a DC-blocked output is nearly open at 1 GHz.
      - high
      - rf_out sees 50 Ω of rsil through the port-side shunt coil below 10 GHz and near 110 GHz, bypassed in band by a trap.
-     - lna bench at four corners, run ae8c7ed
-     - \|S22\| over all codes is at most 0.146, 0.153 and 0.776 at 1, 10 and 110 GHz. mu at least 1.251. Nothing open.
+     - lna bench at four corners, run d429eb7; planted fault lna_output_damping_bypassed
+     - \|S22\| over all codes is at most 0.145, 0.194 and 0.497 at 1, 10 and 110 GHz. With the shunt coil returned straight to gnd (the planted fault) \|S22\| at 1 GHz rises to 0.988 and mu falls to 1.012 at every corner. Nothing open.
    * - DR-5
      - A cascode base set by a current times rsil puts the upper device over 1.6 V at fast_cold and 1.89 V.
      - high
-     - vcas and vlo are VBE multipliers fed by single wide pMOS sources.
-     - conversion bench at vdd = 1.89 at four corners, run ae8c7ed; ``make op-table`` at fast_cold and slow_cold, commit ae8c7ed
-     - Largest VCE in the transient 1.465, 1.455, 1.485 and 1.528 V (tt, slow_cold, slow_hot, fast_cold). At the operating point every VCE lies from 0.458 to 1.452 V, and the least bias-output VDS is 0.258 V (ib_lo, slow_cold), where 0.25 V was planned (table below). Nothing open.
+     - vcas and vlo are VBE multipliers fed by single wide pMOS sources. The cascode multiplier's upper arm is rhigh and rppd in series, and a collector resistor holds the multiplier device itself at 1.39 V.
+     - conversion bench at vdd = 1.89 at four corners, run d429eb7; ``make op-table`` (table below)
+     - Largest VCE in the transient 1.416, 1.474, 1.387 and 1.455 V (tt, slow_cold, slow_hot, fast_cold). At the operating point every VCE lies from 0.472 to 1.452 V, and the least bias-output VDS is 0.258 V (ib_lo, slow_cold), 0.1 V above its VDS(sat). Nothing open.
    * - DR-6
      - ngspice puts the 50 Ω source at the corner's temperature, so the noise figure reads low when hot.
      - high
      - The noise figure is referred to a 290 K source in the measurement.
-     - pytest ``test_pad_at_85c_refers_to_290k``; lna bench at slow_hot, run ae8c7ed
-     - The matched 3 dB pad at 85 C gives 3.493 dB. LNA noise figure 5.44 dB at slow_hot. Nothing open.
+     - pytest ``test_pad_at_85c_refers_to_290k``; lna bench at slow_hot, run d429eb7
+     - The matched 3 dB pad at 85 C gives 3.493 dB. LNA noise figure 4.62 dB at slow_hot on the extracted core. Nothing open.
    * - DR-7
      - A model that multiplies 50 Ω gains misses the LNA-to-mixer mismatch by up to 0.9 dB.
      - medium
@@ -58,38 +60,159 @@ The plan was reviewed before design work, and each fault found (DR-1 to DR-10) w
    * - DR-8
      - Extraction gives capacitance only, so inductance in the cascode base bypass or ground return is not seen by the mu row.
      - medium
-     - The cascode base is bypassed at the device. The core's ground, supply and feed connections reach the coils through line models, and the lna bench prints mu with the line inductance doubled.
-     - lna bench, run ae8c7ed; layout not drawn yet
-     - mu with doubled lines is at least 1.263. The LNA block bench shows stage-1 mu falling to 1.02 with 5 pH in series with the cascode bypass at fast_cold and code 15, so the bypass must abut the device. Comes with the layout.
+     - The cascode base is bypassed within 3 µm of every cascode base, every RF return leaves the core through a port and a line of its drawn length, and half of each bypass returns to the stage's own decoupled supply.
+     - lna bench, run d429eb7 (rows lna_mu_lines2x and lna_stage_mu_lines2x)
+     - With every line doubled, mu is at least 1.285 and each stage's mu at least 1.029 (fast_cold). Nothing open.
    * - DR-9
      - The supply-rejection transient may near the bench time-out.
      - medium
-     - Its step comes from a recorded comparison, and it gets its own minutes (45).
-     - ``make psrr-step`` and the psrr bench at tt, commit 0202e46; run ae8c7ed
-     - 0.8 ps gave 74.8 dB in 1075 s of CPU time, 0.4 ps gave 73.2 dB in 791 s, both with about 270,000 points, so the bench uses 0.4 ps. One conversion transient takes 49 to 61 s, and a conversion point (trim and two transients) about 4 minutes. One psrr transient takes 933 to 1211 s. The whole run took 42 minutes and 255 CPU minutes on 8 cores, over the 25-minute aim.
+     - Every transient starts at the temperatures that the LO sets, the supply-rejection run uses 0.8 ps and reltol 1e-3 from a recorded comparison, and no bench repeats a run.
+     - CPU times of run d429eb7 (LR-6 below)
+     - A conversion point takes 49 to 94 s of CPU and a psrr point 182 to 341 s. The whole CI took 58 CPU minutes. Nothing open.
    * - DR-10
      - A 3 mA second stage and a 6 mA buffer tail put input P1dB near -24 dBm.
      - low
-     - The second stage runs at 5.5 mA and the buffer tail at 10 mA.
-     - LNA and buffer block benches at tt and fast_cold; model bench not built yet
-     - Stage 2 runs at 5.48 mA and the tail at 10.6 mA. The buffer alone reaches 1 dB compression at -2.3 dBm out (tt) and -3.1 dBm (fast_cold), and the mixer and buffer at -3.2 dBm (tt). Input P1dB comes with the model.
+     - The buffer tail runs at 10.85 mA and the mixer takes +2 to +4 dBm at its input. The second LNA stage runs at 3.6 to 4.3 mA at the trimmed codes, set by the trim range.
+     - ``make compression CORNER=tt,fast_cold``; mixer block bench at tt and fast_cold
+     - Input P1dB of the receiver -21.8 dBm (tt, code 6) and -19.3 dBm (fast_cold, code 7), against the -18 dBm aim. The mixer and buffer alone reach -3.3 and -3.2 dBm at their output. Open: the LNA's second stage compresses first at the trimmed codes. The stretch row input_p1db comes with the model.
    * - SR-1
      - mu at the outer ports can pass while the LNA oscillates between its stages, because mu proves stability only without unstable internal poles.
      - high
-     - lna.sp holds lna_split, cut at the interstage DC block, and the lna bench requires each biased stage's own mu to exceed 1 from 1 to 110 GHz at every code (row lna_stage_mu).
-     - lna bench at four corners, run ae8c7ed
-     - Least stage mu 1.100 (fast_cold) to 1.172 (slow_hot). Nothing open.
+     - lna.sp holds lna_split, cut at the interstage DC block, and the lna bench requires each biased stage's own mu to exceed 1 from 1 to 110 GHz at every code, with the lines as drawn and doubled.
+     - lna bench at four corners, run d429eb7 (rows lna_stage_mu and lna_stage_mu_lines2x)
+     - Least stage mu 1.039 (fast_cold, stage 1 near 110 GHz), 1.029 with every line doubled. Nothing open, though the margin at fast_cold is thin.
    * - R-1
-     - With fixed-seed mismatch, supply ripple reaches the IF differentially. At tt sample 1 the rejection is 23.1 dB at 10 MHz, and the operating point shows 0.24 V of differential offset at the IF output.
+     - With fixed-seed mismatch, supply ripple reached the IF differentially, 23.1 dB at tt sample 1.
      - high
-     - None yet. The path is not isolated.
-     - psrr bench at eight samples, run ae8c7ed
-     - 23.1 to 41.3 dB over the samples, against 75 to 81 dB without mismatch. Row supply_rejection_mismatch is pending.
+     - The windows open after settling (LR-3), and the buffer pair is two instances a side.
+     - psrr bench at eight samples, run d429eb7
+     - 44.2 dB at worst (tt sample 5), 47.99 dB at worst over the corners (fast_cold). IF offset at most 7.77 mV over the samples, against the 10 mV budget. Nothing open.
+   * - LR-1
+     - The trim range is short of the process spread, the code pins at 15 and 0, and a tt sample one sigma low would land near 12.6 dB at slow_hot.
+     - high
+     - As DR-1, with the target at 16 dB.
+     - conversion bench at four corners and psrr bench at eight samples, run d429eb7 (row trim_in_range)
+     - Every corner and sample trims to 3 to 11. Gain at least 14.71 dB at every corner, spread 1.68 dB after trim and 2.52 dB before. Nothing open.
+   * - LR-2
+     - The cascode-base bypass and supply decoupling return to the core's own gnd, which extraction keeps ideal.
+     - high
+     - Every return leaves lna_core through a port (rk1, rk2, rd1, rd2, rr, rt) and reaches gnd in lna.sp through a line of the drawn length that layout/lna_core.py prints (0.3 to 17.1 µm). The emitter lines add 7.0 and 9.8 µm of drawn length to their 10 µm estimates.
+     - lna bench at four corners, run d429eb7; signoff/lna_core.toml, run d429eb7
+     - mu 1.301 and stage mu 1.039 as drawn, 1.285 and 1.029 with every line doubled. lna_core passes DRC and LVS, and its own row (mu with bench bias) gives 1.301 to 1.314. Nothing open.
+   * - LR-3
+     - The Fourier windows open inside the npn13G2 self-heating transient.
+     - high
+     - A first 3 ns run with the LO starts the circuit from the operating point, each npn13G2's temperature is fitted as a first-order rise, and every later run starts with the moved devices held at their final temperatures. Gain windows open 2 ns after the start and the supply-rejection window 15 ns after it.
+     - ``make psrr-residual`` against the psrr bench at tt samples 1 and 2; ``make settle-check``
+     - At tt sample 1 the run with the tones at zero holds 0.207, 0.116 and 0.034 µV at 10, 50 and 200 MHz, against 3.47, 8.43 and 6.42 µV with the tones on, 24.5 dB and more below. The conversion gain at tt is 16.393 dB from the pre-heated start against 16.394 dB in a window 38 ns after a cold start. Nothing open.
+   * - LR-4
+     - The mixer input threw away 16 dB ahead of its transconductor, so the mixer and buffer reached about 23 dB of noise figure.
+     - medium
+     - A reactive match feeds a common-base transconductor through its series degeneration, with nothing ahead of it, and the excess gain is taken out in the loads and the buffer.
+     - ``make blocks CORNER=tt`` and ``CORNER=slow_hot`` (mixer_noise.sp, an estimate from .noise with the switches held at 17 LO phases); lna bench, run d429eb7; ``make compression``
+     - Mixer and buffer 17.6 dB (tt) and 18.5 dB (slow_hot) double sideband, against the 18 dB aim. By cascade with the LNA's noise figure and S21 at the trimmed code, the receiver is 4.2 dB (tt) and 5.7 dB (slow_hot) double sideband, and 5.0 and 6.6 dB single sideband, an estimate (S21 stands in for the available gain). Open: 0.5 dB over the mixer aim at slow_hot, and the input P1dB (DR-10).
+   * - LR-5
+     - The trim's residual is an interpolation, not a measurement.
+     - medium
+     - The production trim will simulate the picked code once more.
+     - comes with the production trim
+     - Open. The conversion bench prints the interpolated residual only.
+   * - LR-6
+     - The whole signoff run took 255 CPU minutes.
+     - high
+     - Pre-heated starts, 2 ns of settling for gain windows, the supply-rejection tolerance from a recorded comparison, no repeated runs, Nx 5 and Nx 8 devices in the core, and a bias block of 22 PSP devices.
+     - ``bash .ci/run`` of commit d429eb7 on 8 cores
+     - See CPU time below. Nothing open.
+   * - CC
+     - At corners that cross the specification's, a block may stop working or miss a row.
+     - high
+     - Run each of the receiver's benches once at ff, 85 C and 1.71 V, and with the npn13G2 corner opposite the resistor and capacitor corners (``make crossed``). ss at -20 C and 1.71 V is the locked corner slow_cold.
+     - ``make crossed`` on the circuits of run d429eb7
+     - Every LNA row holds at the three crossed corners (mu at least 1.306, stage mu with lines doubled at least 1.021, S21 at least 17.44 dB, noise figure at most 4.57 dB), supply rejection and conversion gain hold (gain 14.70 to 17.49 dB). The largest VCE is 1.575 V with hbt bcs and res and cap wcs. Open: the trim pins at code 15 with hbt wcs against res and cap bcs (residual -1.27 dB) and at code 0 with the reverse (+2.75 dB), listed in signoff/pending.
+
+CPU time for LR-6
+-----------------
+
+CPU time of run d429eb7 on an 8-core machine, from ``bench_cpu_s`` of each point (the CPU of every ngspice run of that point) and from ``time`` around ``bash .ci/run``. The first landing's run took 255 CPU minutes and 42 minutes on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Points
+     - CPU each (s)
+     - CPU in all (min)
+   * - conversion bench
+     - 8
+     - 49 to 94
+     - 9.0
+   * - lna bench
+     - 4
+     - 39 to 44
+     - 2.7
+   * - psrr bench
+     - 12
+     - 182 to 341
+     - 45.7
+   * - signoff/lna_core.toml (layout, DRC, LVS, extraction, its row and two faults)
+     - 1
+     - about 20
+     - 0.3
+   * - whole ``bash .ci/run`` (pip, pytest, layout, both configurations)
+     -
+     -
+     - 58.3 (8 min 57 s on 8 cores)
+
+On a 2-core machine the same work takes about 30 minutes, against the 120-minute limit.
+
+LNA rows on the schematic and on the extracted core
+---------------------------------------------------
+
+The lna bench of run d429eb7 simulates the extracted core. The same bench run with ``signoff sim signoff/pegarx.toml lna --schematic`` on the same commit simulates cells/lna_core.sp, which carries no wire loads since the core was drawn, so the schematic LNA has about 2 dB less gain and trims to higher codes. Each figure is taken at the code that its own trim picks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim code (schematic / extracted)
+     - S21 at 60 GHz (dB)
+     - S11, 57 to 64 GHz (dB)
+     - Noise figure (dB)
+     - mu, every code
+     - Stage mu, every code
+   * - tt
+     - 11 / 6
+     - 19.65 / 20.27
+     - -15.41 / -11.59
+     - 2.91 / 3.24
+     - 1.307 / 1.309
+     - 1.117 / 1.069
+   * - slow_cold
+     - 13 / 11
+     - 21.63 / 22.59
+     - -15.79 / -12.10
+     - 2.93 / 3.09
+     - 1.305 / 1.307
+     - 1.124 / 1.101
+   * - slow_hot
+     - 13 / 11
+     - 18.76 / 19.38
+     - -15.98 / -12.89
+     - 4.40 / 4.62
+     - 1.313 / 1.314
+     - 1.115 / 1.114
+   * - fast_cold
+     - 14 / 7
+     - 18.68 / 19.88
+     - -11.81 / -10.20
+     - 1.95 / 2.17
+     - 1.299 / 1.301
+     - 1.096 / 1.039
 
 Operating points for DR-5
 -------------------------
 
-``make op-table`` at commit ae8c7ed, at the trimmed code (0 at fast_cold, 15 at slow_cold), LO and RF at rest. fast_cold runs at 1.89 V and slow_cold at 1.71 V.
+``make op-table`` on the circuits of run d429eb7, at the trimmed code (7 at fast_cold, 11 at slow_cold), LO and RF at rest, with lna_core extracted. fast_cold runs at 1.89 V and slow_cold at 1.71 V. The extraction renames the parallel stage devices and references, which are named here by their place.
 
 .. list-table::
    :header-rows: 1
@@ -98,86 +221,70 @@ Operating points for DR-5
      - Quantity
      - fast_cold (V)
      - slow_cold (V)
-   * - xbuf.xq5
+   * - buffer pair (xq5a, xq5b, xq6a, xq6b)
      - VCE
+     - 0.826
      - 0.823
-     - 0.809
-   * - xbuf.xq6
+   * - LNA stage-1 inputs (x28, x29)
      - VCE
-     - 0.823
-     - 0.809
-   * - xlna.xsplit.xcore.xq1a
+     - 0.656
+     - 0.519
+   * - LNA stage-2 inputs (x30, x31)
      - VCE
-     - 0.546
-     - 0.515
-   * - xlna.xsplit.xcore.xq1b
+     - 0.663
+     - 0.524
+   * - LNA stage-1 references (x33 to x36)
      - VCE
-     - 0.546
-     - 0.515
-   * - xlna.xsplit.xcore.xq2
+     - 0.820
+     - 0.839
+   * - LNA stage-2 references (x37, x38)
      - VCE
-     - 1.305
-     - 1.091
-   * - xlna.xsplit.xcore.xq3a
+     - 0.831
+     - 0.852
+   * - LNA stage-1 cascode (xq2)
      - VCE
-     - 0.537
-     - 0.502
-   * - xlna.xsplit.xcore.xq3b
+     - 1.179
+     - 1.100
+   * - LNA stage-2 cascode (xq4)
      - VCE
-     - 0.537
-     - 0.502
-   * - xlna.xsplit.xcore.xq4
+     - 1.173
+     - 1.093
+   * - cascode multiplier (xqv)
      - VCE
-     - 1.325
-     - 1.138
-   * - xlna.xsplit.xcore.xqr1
+     - 1.388
+     - 1.257
+   * - mixer transconductor (xmix.xq1)
      - VCE
-     - 0.833
-     - 0.867
-   * - xlna.xsplit.xcore.xqr2
+     - 0.498
+     - 0.472
+   * - mixer switches (xmix.xq2, xq3)
      - VCE
-     - 0.841
-     - 0.881
-   * - xlna.xsplit.xcore.xqv
-     - VCE
-     - 1.403
-     - 1.419
-   * - xmix.xq1
-     - VCE
-     - 0.495
-     - 0.458
-   * - xmix.xq2
-     - VCE
-     - 1.006
-     - 0.807
-   * - xmix.xq3
-     - VCE
-     - 1.006
-     - 0.807
-   * - xmix.xqlo
+     - 0.971
+     - 0.759
+   * - LO multiplier (xmix.xqlo)
      - VCE
      - 1.451
      - 1.452
-   * - xmix.xqref
+   * - mixer reference (xmix.xqref)
      - VCE
-     - 0.860
-     - 0.883
+     - 0.858
+     - 0.874
    * - ib_lna1
      - VDS
-     - 1.048
-     - 0.822
+     - 1.029
+     - 0.813
    * - ib_lna2
      - VDS
-     - 1.039
-     - 0.809
+     - 1.035
+     - 0.825
    * - ib_cas
      - VDS
-     - 0.487
-     - 0.291
+     - 0.363
+     - 0.290
    * - ib_mix
      - VDS
-     - 0.927
-     - 0.704
+     - 0.916
+     - 0.706
    * - ib_lo
      - VDS
      - 0.439

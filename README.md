@@ -18,29 +18,34 @@ The design contains no logic, no self-biased block and no feedback amplifier. Ev
 
 ## Results
 
-Every figure below comes from the signoff run of commit ae8c7ed (`signoff run signoff/pegarx.toml`, four corners and eight mismatch samples), simulated on the schematic netlists. The LNA core is not drawn yet, so the rows that the specification judges on the extracted core are judged on the schematic for now. The datasheet (doc/datasheet.md) has the figures of every corner.
+Every figure below comes from run d429eb7, the signoff run of commit d429eb7 (`bash .ci/run` in a fresh clone: `signoff run` on signoff/pegarx.toml and signoff/lna_core.toml, four corners and eight mismatch samples). The LNA core is drawn, and every LNA row and every transient simulates its extraction (capacitance only) with the schematic mixer, IF buffer and bias block. signoff labels the receiver's rows "on the schematic", because their benches also hold those schematic cells. The datasheet (doc/datasheet.md) has the figures of every corner.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| conversion gain after trim | at least 12 dB | 13.11 dB | slow_hot | met |
-| conversion gain at tt | at least 12 dB | 16.06 dB | tt | met |
-| gain spread after trim | at most 3 dB | 2.95 dB | four corners | met |
-| gain spread before trim | printed | 6.43 dB | four corners | |
-| supply current | at most 30 mA | 23.9 mA | tt | met |
-| largest VCE at 1.89 V | at most 1.6 V | 1.528 V | fast_cold | met |
-| LNA S21 at 60 GHz | at least 15 dB | 16.57 dB | slow_hot | met |
-| LNA noise figure | at most 6 dB | 5.44 dB | slow_hot | met |
-| LNA mu, 1 to 110 GHz, every code | at least 1.05 | 1.251 | fast_cold | met |
-| input S11, 57 to 64 GHz | at most −7 dB | −11.51 dB | slow_hot | met |
-| supply rejection | at least 25 dB | 75.1 dB | fast_cold | met |
-| supply rejection with mismatch | at least 25 dB | 23.1 dB | tt sample 1 | not met, pending |
-| each LNA stage's own mu (project row) | at least 1 | 1.100 | fast_cold | met |
-| trim code within 1 to 14 (project row) | 1 to 14 | 0 and 15 | fast_cold, slow | not met, pending |
-| model agreement | at most 1 dB | | | not built yet |
-| input P1dB, from the model (stretch) | at least −20 dBm | | | not built yet |
-| receiver noise figure, from the model (stretch) | at most 9 dB | | | not built yet |
+| Row | Limit | Worst figure | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| conversion gain after trim | at least 12 dB | 14.71 dB | fast_cold | extracted core | met |
+| conversion gain at tt | at least 12 dB | 16.39 dB | tt | extracted core | met |
+| gain spread after trim | at most 3 dB | 1.68 dB | four corners | extracted core | met |
+| gain spread before trim | printed | 2.52 dB | four corners | extracted core | |
+| supply current | at most 30 mA | 22.6 mA | tt | extracted core | met |
+| largest VCE at 1.89 V | at most 1.6 V | 1.474 V | slow_cold | extracted core | met |
+| LNA S21 at 60 GHz | at least 15 dB | 19.38 dB | slow_hot | extracted | met |
+| LNA noise figure | at most 6 dB | 4.62 dB | slow_hot | extracted | met |
+| LNA mu, 1 to 110 GHz, every code | at least 1.05 | 1.301 | fast_cold | extracted | met |
+| input S11, 57 to 64 GHz | at most −7 dB | −10.20 dB | fast_cold | extracted | met |
+| supply rejection | at least 25 dB | 47.99 dB | fast_cold | extracted core | met |
+| supply rejection with mismatch | at least 25 dB | 44.23 dB | tt sample 5 | extracted core | met |
+| trim code within 1 to 14 (project row) | 1 to 14 | 6 to 11 | four corners | extracted core | met |
+| each LNA stage's own mu (project row) | at least 1 | 1.039 | fast_cold | extracted | met |
+| LNA mu, every line doubled (project row) | at least 1.05 | 1.285 | fast_cold | extracted | met |
+| each stage's mu, every line doubled (project row) | at least 1 | 1.029 | fast_cold | extracted | met |
+| LNA mu of the drawn core at mid-scale bias (lna_core's row) | at least 1.05 | 1.301 | fast_cold | extracted | met |
+| model agreement | at most 1 dB | | | model | not built yet |
+| input P1dB, from the model (stretch) | at least −20 dBm | | | model | not built yet |
+| receiver noise figure, from the model (stretch) | at most 9 dB | | | model | not built yet |
 
-signoff/pending lists every open item with its reason, and `signoff run` prints them. Until they are closed its verdict is SIGNOFF OPEN, which is not a sign-off.
+lna_core passes the kit's DRC with no error and matches its schematic in LVS, and both planted faults (a missing via in the layout, a bypassed output damping network in the LNA) are caught. The verdict of signoff/lna_core.toml is SIGNOFF PASS. The verdict of signoff/pegarx.toml is SIGNOFF OPEN, which is not a sign-off, because the model is not built yet. signoff/pending lists every open item with its reason, and `signoff run` prints them.
+
+Figures that no row holds, from runs on the same circuits: the receiver's input P1dB is −21.8 dBm at tt and −19.3 dBm at fast_cold (`make compression`), against an aim of −18 dBm. The mixer and buffer noise figure is 17.6 dB (tt) and 18.5 dB (slow_hot) double sideband, an estimate from .noise with the switches held (`make blocks`), and the receiver's by cascade 4.2 and 5.7 dB. At the crossed corners (`make crossed`) every row holds except the trim range, which pins at code 15 and 0 where the npn13G2 corner runs opposite the resistor and capacitor corners.
 
 ## Tools
 
@@ -50,8 +55,9 @@ You need these on the machine:
 |---|---|
 | `signoff` | the project's sign-off. It runs the benches at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 | every simulation, with the kit's compiled models |
-| IHP SG13G2 PDK under `$PDK_ROOT` | device models (npn13G2, sg13_hv MOS, rsil, rppd, rhigh, cap_cmim) |
-| Python 3.11 | measurements, trim and bench drivers, with numpy, scikit-rf, matplotlib and pytest (requirements.txt) |
+| KLayout, Magic and Netgen | DRC, extraction and LVS of the drawn core, run by signoff |
+| IHP SG13G2 PDK under `$PDK_ROOT` | device models (npn13G2, sg13_hv MOS, rsil, rppd, rhigh, cap_cmim) and the PCells that the layout script places |
+| Python 3.11 | measurements, trim, bench drivers and the layout script, with numpy, scikit-rf, matplotlib, pytest, gdstk and the klayout module (requirements.txt) |
 
 ## Getting started
 
@@ -62,7 +68,19 @@ make        # the conversion bench at the typical corner, with its figures
 make test   # the tests, then signoff run on every configuration in signoff/
 ```
 
-`bash .ci/run` installs the Python packages and runs `make test`, as CI does. Other targets are `make lna`, `make psrr` (one bench at `CORNER`, tt by default), `make blocks` (each block's own testbench at tt), `make op-table` (operating points at fast_cold and slow_cold), `make psrr-step` (the supply-rejection step comparison), `make sizing` (the npn13G2 tables) and `make docs LABEL=...` (the datasheet's tables and plots from a whole signoff run in build/signoff/pegarx).
+`bash .ci/run` installs the Python packages and runs `make test`, as CI does. `make test` draws the core (`make layout`, which writes build/gds/lna_core.gds and doc/lna_core_layout.png) before it runs signoff.
+
+Other targets:
+
+| Target | Runs |
+|---|---|
+| `make lna`, `make psrr`, `make compression` | one bench at `CORNER` (tt by default, several as `CORNER=tt,fast_cold`) |
+| `make blocks` | each block's own testbench at `CORNER` |
+| `make crossed` | the receiver's benches at corners that cross the specification's (benches/crossed.toml) |
+| `make op-table` | operating points at fast_cold and slow_cold |
+| `make psrr-step`, `make psrr-residual`, `make settle-check` | the comparisons behind the benches' step, tolerance and settling |
+| `make sizing` | the npn13G2 tables |
+| `make docs LABEL=...` | the datasheet's tables and plots from a whole signoff run in build/signoff/pegarx |
 
 ## Contents
 
@@ -70,11 +88,12 @@ make test   # the tests, then signoff run on every configuration in signoff/
 |---|---|
 | cells/ | one SPICE subcircuit per block: lna_core, lna (coils and lines around the core), mixer, if_buffer, bias and the top level pegarx with the LO balun |
 | models/passives.sp | lumped coil, line and balun models |
+| layout/ | lna_core.py, the gdstk script that draws the LNA core |
 | sizing/ | the npn13G2 fT, fmax and NFmin tables against current density, and their generator |
 | benches/ | the ngspice decks of the sign-off benches, and blocks/ for each block alone |
-| pegarx/ | measurements (S-parameters and mu, noise figure, tone amplitude, VCE scan), the production trim and the bench drivers |
-| tests/ | pytest cases of the measurements and passive models |
-| signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| doc/ | datasheet, design review table, design notes, and the plots lna_tt.png and conversion_tt.png (generated by pegarx/plots.py) |
+| pegarx/ | measurements (S-parameters and mu, noise figure, tone amplitude, VCE scan, compression), the self-heating start, the production trim and the bench drivers |
+| tests/ | pytest cases of the measurements and passive models, and in faults/ the planted faults |
+| signoff/ | the sign-off configurations (the receiver and the drawn core), the specification's limits and the pending list |
+| doc/ | datasheet, design review table, design notes, the plots lna_tt.png and conversion_tt.png (generated by pegarx/plots.py) and lna_core_layout.png (generated by layout/lna_core.py) |
 
-The benches conversion, lna and psrr are command benches. Each runs the production trim first (conversion gain at codes 4 and 12 at 27 C and 1.8 V), because benches share no results. Items not met yet are listed in signoff/pending with their figures, and `signoff run` prints them.
+The benches conversion, lna and psrr are command benches. Each runs the production trim first (conversion gain at codes 4 and 12 at 27 C and 1.8 V, against a target of 16 dB), because benches share no results. Every transient starts with each npn13G2 that the LO heats or cools held at the temperature that the LO sets, measured by a first short run (design notes, Benches). Items not met yet are listed in signoff/pending with their figures, and `signoff run` prints them.

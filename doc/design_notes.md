@@ -94,7 +94,7 @@ Each entry is a failure met while building Pegarx, with its cause and the fix th
 
 **Fixed transconductor current and rsil loads.** The load drop reached 0.59 V at slow_hot and left the buffer tail at 0.29 V of VDS, at its knee. The transconductor's mirror now holds a nearly fixed 86 mV over an rsil in the emitter's DC path, so its current follows 1/rsil like the loads' conductance, and the drop stays within 0.35 to 0.46 V at every corner.
 
-**Buffer offset.** With one Nx 8 instance a side, the buffer's VBE mismatch dominated the IF offset (−14 mV at tt sample 1 after settling). Each side is now two Nx 4 instances, the degeneration is 73 Ω, and the mixer loads drop less, so the worst of the eight samples is 5.6 mV in the receiver.
+**Buffer offset.** With one Nx 8 instance a side, the buffer's VBE mismatch dominated the IF offset (−14 mV at tt sample 1 after settling). Each side is now two Nx 4 instances, the degeneration is 73 Ω, and the mixer loads drop less, so the worst of the eight samples is 7.8 mV in the receiver (run d429eb7).
 
 **Held switches unbalanced the noise bench.** With one switch fully on, the DC-coupled buffer sat 0.8 V off balance with half of it off, and the IF-side noise read 2.5 times too low. A noiseless bench current between the mixer outputs restores the balanced operating point. Holding only the two switched states also missed the switching pair's noise at the LO crossings (40 % of the IF-side noise), so the estimate averages 17 held LO phases.
 
@@ -106,7 +106,11 @@ Each entry is a failure met while building Pegarx, with its cause and the fix th
 
 ## Trim
 
-**The trim range does not cover the process spread.** At 27 C and 1.8 V the conversion gain at one code is 3.2 dB below typical at ss and 2.4 dB above it at ff, nearly all from the npn13G2 corner (hbt wcs and bcs move the LNA by −3.1 and +3.2 dB, rsil and cap_cmim by 0.35 dB). The 16 dB target is not reached at ss even at code 15 (14.2 dB), and ff reaches 15.9 dB at code 0. A quadratic fit of gain against stage current (rms error 0.01 dB over two designs) puts the ss maximum near 15.6 dB at about twice the present top current, so no DAC law alone can trim ss to 16 dB. A stronger expansion in the mirror reference (emitter drop doubled, DAC range widened) was tried and rejected, because its first code steps grew to 0.78 dB against the 0.6 dB budget while ss still topped out at 14.8 dB. The range needs more chain gain or less npn13G2 corner sensitivity, and stays open.
+**The trim range does not cover the process spread.** At 27 C and 1.8 V the conversion gain at one code is 3.2 dB below typical at ss and 2.4 dB above it at ff, nearly all from the npn13G2 corner (hbt wcs and bcs move the LNA by −3.1 and +3.2 dB, rsil and cap_cmim by 0.35 dB). The 16 dB target is not reached at ss even at code 15 (14.2 dB), and ff reaches 15.9 dB at code 0. A quadratic fit of gain against stage current (rms error 0.01 dB over two designs) puts the ss maximum near 15.6 dB at about twice the present top current, so no DAC law alone can trim ss to 16 dB. A stronger expansion in the mirror reference (emitter drop doubled, DAC range widened) was tried and rejected, because its first code steps grew to 0.78 dB against the 0.6 dB budget while ss still topped out at 14.8 dB. The range needed more chain gain or less npn13G2 corner sensitivity, which the retuned LNA gave (below).
+
+**The corners' gain peaks, not the DAC, set the range.** Once every process peaked near 60.5 GHz (LNA, above), the spread at one code fell to about 2.5 dB of conversion gain, and the DAC from 0.57 to 1 of full scale with the mirror expansion covers it. A target of 15 dB left two of the eight tt samples at code 0, because a sample's LNA gain moves by up to 1.3 dB. The target is 16 dB, which puts the corners at codes 6 to 11 and the samples at 3 to 9.
+
+**Crossed corners pin the trim.** With the npn13G2 slow against fast resistors and capacitors (85 C, 1.71 V) the trim reaches code 15 with a residual of -1.27 dB, and with the reverse (-20 C, 1.89 V) code 0 with +2.75 dB (`make crossed`). The networks balance the locked corners, where the npn13G2 and the capacitors move together, and detuning by the capacitor corner alone moves the LNA by more than the 4-bit current range covers. Every row still holds there, and the trim range is listed as open at those corners.
 
 ## Benches
 
@@ -119,5 +123,7 @@ The runs in this section were made on the circuit of commit 65af9c5 with the ben
 **The pre-heat fit saw the IF tone.** With RF on during the pre-heat run, the 500 MHz product ripples the switch and buffer temperatures, and a fit over one nanosecond (half an IF period) put the two buffer devices 0.27 K apart at tt. The IF offset then read -0.46 mV where a balanced circuit gives 0. The pre-heat run has no RF, and the offset reads -0.05 mV.
 
 **Supply-rejection step and tolerance.** At tt sample 1, pre-heated and settled for 2 ns, the 100 ns window gave 39.3, 36.5 and 34.9 dB with trap at 0.4 ps and reltol 1e-4 in 520 s of CPU, 39.3, 36.3 and 34.6 dB at 0.8 ps and reltol 1e-3 in 284 s, 39.9, 36.8 and 34.8 dB at 1.0 ps in 182 s, and 40.6, 36.9 and 34.3 dB at 1.2 ps in 166 s. The DC offset moved from -13.4 mV at 0.4 ps to -14.5, -15.5 and -19.1 mV. The bench uses 0.8 ps and reltol 1e-3. Its floor is set by numerical error, not by the circuit: at tt without mismatch the output held about 18 uV at all three tones (a rejection of 54 dB), where the fine step gave a few uV. That floor moves a figure near the 25 dB limit (560 uV) by less than 0.3 dB.
+
+**The pre-heat left a slow tail beside a tiny response.** With the final circuit the supply rejection at tt sample 1 is about 61 dB, a response of 3 to 9 uV, and the IF offset still settled by about 10 uV over the first 30 ns after the pre-heated start. With the window at 2 ns the run with the tones off held 2.8 uV at 10 MHz, only 3 dB below the response. The supply-rejection window now opens 15 ns after the start, where the same check holds 0.21, 0.12 and 0.03 uV at 10, 50 and 200 MHz against 3.47, 8.43 and 6.42 uV with the tones on (`make psrr-residual`). The gain windows stay at 2 ns, because the tail moves the 500 MHz term by far less than 0.01 dB.
 
 **The bias block took most of the CPU.** A 3 ns conversion transient took 12.4 s of CPU, 4.3 s with the bias block replaced by bench sources, and 8.9 s with the DAC's seven offset cells merged into one device and each bit's unit cells into one device of the bit's width. Drawing each LNA stage as Nx 1 instances (24 per stage) raised it to 15.5 s with the lean bias block, so the drawn stages use Nx 8 devices.
