@@ -58,14 +58,13 @@ def write_deck(run, tag, params, temp, vdd, probe_lines):
 
 
 def conditions(run, temp, vdd):
-    """The temperature and supply of a run, and the overrides that its setup needs."""
-    effective = (run.temp if temp is None else temp, run.vdd if vdd is None else vdd)
-    return effective, (temp, vdd)
+    """The temperature and supply that a run with these overrides simulates."""
+    return (run.temp if temp is None else temp, run.vdd if vdd is None else vdd)
 
 
 def initial_temperatures(run, temp=None, vdd=None):
     """Temperatures that the LO sets in each npn13G2, as .ic values for later runs."""
-    key, _ = conditions(run, temp, vdd)
+    key = conditions(run, temp, vdd)
     if not settings["preheat"]:
         return {}
     if key in _starts:
@@ -97,7 +96,7 @@ def simulate(run, code, tag, temp=None, vdd=None, rf_open_v=RF_OPEN_V):
     temp and vdd override the corner's own. A run that this bench has already
     made at the same code, temperature, supply and drive is not made again.
     """
-    key = (code, *conditions(run, temp, vdd)[0], rf_open_v)
+    key = (code, *conditions(run, temp, vdd), rf_open_v)
     if key in _results:
         print(f"conversion: {tag}, code {code}, same run as {_results[key]['tag']}", flush=True)
         return _results[key]
