@@ -12,7 +12,6 @@ from . import spice
 
 LIMITS = os.path.join(spice.ROOT, "signoff", "pegarx.limits.toml")
 LIBRARIES = {"mos": "cornerMOShv.lib", "res": "cornerRES.lib", "cap": "cornerCAP.lib", "hbt": "cornerHBT.lib"}
-PASSIVE = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
 
 
 def corner_libraries(name):
@@ -24,7 +23,7 @@ def corner_libraries(name):
     corner = corners[name]
     sections = {"mos": f"mos_{corner['process']}"}
     for kind in ("res", "cap", "hbt"):
-        sections[kind] = f"{kind}_{PASSIVE[corner.get(kind, 'typ')]}"
+        sections[kind] = f"{kind}_{corner.get(kind, 'typ')}"
     return sections, corner["temp"], corner["vdd"]
 
 
@@ -32,7 +31,7 @@ def at_corner(text, name):
     """A block deck with its library sections, .temp and vdd set to the corner's."""
     sections, temp, vdd = corner_libraries(name)
     for kind, library in LIBRARIES.items():
-        text, count = re.subn(rf"(?im)^\.lib {re.escape(library)} \S+", f".lib {library} {sections[kind]}", text)
+        text = re.sub(rf"(?im)^\.lib {re.escape(library)} \S+", f".lib {library} {sections[kind]}", text)
     # A deck that refers its noise source to 290 K sets .temp through tdeck
     if re.search(r"(?im)^\.param tdeck=", text):
         text, temps = re.subn(r"(?im)^\.param tdeck=\S+", f".param tdeck={temp}", text)

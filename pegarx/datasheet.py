@@ -1,7 +1,6 @@
 """Performance tables of the datasheet from a whole signoff run."""
 
 import argparse
-import csv
 import json
 import os
 import re
