@@ -36,11 +36,11 @@ Every bias output is sourced by a pMOS device in the bias block and sunk by the 
 | ib_lo | 100 µA | VBE multiplier for the LO common mode (vlo) |
 | ib_buf | 500 µA | IF buffer nMOS diode, mirrored to a 10.85 mA tail |
 
-The mirror references' emitter resistors make the stage currents grow faster than the pin currents, about 3.0 times (stage 1) and 2.4 times (stage 2) from code 0 to 15. At tt the LNA draws 4.8 mA at code 0 and 12.2 mA at code 15.
+The mirror references' emitter resistors make the stage currents grow faster than the pin currents, about 3.0 times (stage 1) and 2.4 times (stage 2) from code 0 to 15. At tt the LNA draws 4.8 mA at code 0 and 12.2 mA at code 15 (LNA operating points on the extracted core, on the circuits of run d429eb7).
 
 ## Trim
 
-The production trim sets the LNA current so that conversion gain is near 16 dB. It measures conversion gain at codes 4 and 12 at the part's process, 27 °C and 1.8 V, interpolates in dB, and picks the code nearest 16 dB within 0 to 15. The code is held over supply and temperature. The table below lists the code and its residual, which is the interpolated gain at that code less 16 dB. The LNA's gain steps are 0.16 to 0.77 dB a code at 27 °C, largest at the low codes, so the interpolation can be one code off where the steps are uneven.
+The production trim sets the LNA current so that conversion gain is near 16 dB. It measures conversion gain at codes 4 and 12 at the part's process, 27 °C and 1.8 V, interpolates in dB, and picks the code nearest 16 dB within 0 to 15. The code is held over supply and temperature. The table below lists the code and its residual, which is the interpolated gain at that code less 16 dB. The LNA's gain steps are 0.18 to 0.75 dB a code at 27 °C (LNA runs on the extracted core, on the circuits of run d429eb7), largest at the low codes, so the interpolation can be one code off where the steps are uneven.
 
 Note that the trim range covers the specification's corners and the eight mismatch samples with codes 3 to 11, but not corners where the npn13G2 runs opposite the resistor and capacitor corners: those pin the code at 0 or 15 (design review, crossed corners).
 
