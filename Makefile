@@ -5,13 +5,13 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all conversion lna psrr compression test pytest layout signoff sizing blocks psrr-step psrr-residual \
-	settle-check crossed op-table docs clean
+.PHONY: all conversion lna psrr compression model test pytest layout signoff sizing blocks psrr-step psrr-residual \
+	settle-check crossed op-table trim docs clean
 
 all: conversion
 
 # Run one bench at one corner and print its figures
-conversion lna psrr compression:
+conversion lna psrr compression model:
 	$(SIGNOFF) sim signoff/pegarx.toml $@ --corner $(CORNER)
 
 test: pytest signoff
@@ -61,6 +61,15 @@ crossed:
 # Operating point of every npn13G2 and bias output at the headroom corners
 op-table:
 	$(SIGNOFF) sim signoff/pegarx.toml op_table --corner fast_cold,slow_cold
+
+# Production trim at each corner of CORNER, its code and measured residual written into the datasheet
+TRIM_LABEL = make trim at commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- cells pegarx benches || echo ' with changes')
+comma := ,
+trim:
+	$(SIGNOFF) sim signoff/pegarx.toml trim --corner $(CORNER)
+	@set -e; for corner in $(subst $(comma), ,$(CORNER)); do \
+	  $(PYTHON) -m pegarx.datasheet build/signoff/pegarx.sim.trim --trim $$corner --label "$(TRIM_LABEL)"; \
+	done
 
 # Datasheet tables and plots from a whole signoff run, named by LABEL
 RUN ?= build/signoff/pegarx

@@ -1,4 +1,4 @@
-Pegarx LNA noise figure at 60 GHz
+Pegarx LNA noise figure
 
 * corner, cells and trim code
 .include setup.spice
@@ -30,11 +30,6 @@ rsource source rf_in 50
 xlna rf_in rf_out ib_lna1 ib_lna2 ib_cas vcc 0 lna
 rload rf_out 0 50 noisy=0
 
-.noise v(rf_out) vsource lin 1 60g 60g 1
-
-.control
-run
-setplot noise1
-print onoise_spectrum onoise_rsource
-.endc
+* noise analyses and prints
+.include probes.spice
 .end

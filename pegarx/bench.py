@@ -1,6 +1,9 @@
 """Bench drivers that signoff runs as command benches."""
 
 import argparse
+import cmath
+import json
+import math
 import os
 import resource
 import sys
@@ -32,7 +35,8 @@ def figure(name, value):
 def conversion(run, options):
     from . import conversion as bench, trim
 
-    code, residual = trim.search(run)
+    picked = trim.search(run)
+    code = picked.code
     trimmed = bench.simulate(run, code, "trimmed")
     untrimmed = bench.simulate(run, 8, "code8")
     worst = max(trimmed, untrimmed, key=lambda result: result["vce_max"])
@@ -40,17 +44,19 @@ def conversion(run, options):
     figure("gain_db", trimmed["gain_db"])
     figure("gain_untrimmed_db", untrimmed["gain_db"])
     figure("trim_code", code)
-    figure("trim_residual_db", residual)
+    figure("trim_interpolated_db", picked.interpolated_db)
+    figure("trim_residual_db", picked.measured_db)
     figure("supply_ma", trimmed["supply_ma"])
     figure("vce_max", worst["vce_max"])
     figure("if_offset_mv", trimmed["offset_mv"])
+    figure("if_lo_leak_mv", trimmed["lo_leak_mv"])
     figure("conversion_cpu_s", trimmed["cpu_s"])
 
 
 def lna(run, options):
     from . import lna as bench, trim
 
-    code, _ = trim.search(run)
+    code = trim.search(run).code
     figures = bench.measure(run, code)
     figure("trim_code", code)
     for name, value in figures.items():
@@ -60,7 +66,7 @@ def lna(run, options):
 def psrr(run, options):
     from . import psrr as bench, trim
 
-    code, _ = trim.search(run)
+    code = trim.search(run).code
     figures = bench.measure(run, code, options.step, options.tone, options.reltol, options.settle)
     figure("trim_code", code)
     for name, value in figures.items():
@@ -70,23 +76,84 @@ def psrr(run, options):
 def compression(run, options):
     from . import compression as bench, trim
 
-    code, _ = trim.search(run)
+    code = trim.search(run).code
     figure("trim_code", code)
     for name, value in bench.measure(run, code).items():
         figure(name, value)
 
 
+def trim(run, options):
+    from . import trim as production
+
+    picked = production.search(run)
+    figure("trim_code", picked.code)
+    figure("trim_interpolated_db", picked.interpolated_db)
+    figure("trim_residual_db", picked.measured_db)
+    figure("trim_stepped", int(picked.stepped))
+    figure("trim_temp_c", picked.temp_c)
+    figure("trim_vdd_v", picked.vdd_v)
+
+
+def model(run, options):
+    from . import conversion, lna, model as equations, model_runs, trim
+
+    code = trim.search(run).code
+    figure("trim_code", code)
+
+    # Block runs that set the model's parameters
+    lna_s = model_runs.lna_sparams(run)
+    lna_nf = lna.noise_figures(run, [code], conversion.F_RF, "model_lna_noise")[code]
+    mixer = model_runs.mixer_curve(run)
+    small = mixer[0]
+    mixer_nf = model_runs.mixer_noise(run, small)
+
+    # Conversion gain against code, and the transistors at three codes
+    predicted = {each: equations.conversion_gain_db(s["s21"], s["s22"], small["gamma"], small["gain_db"])
+                 for each, s in lna_s.items()}
+    measured = {}
+    for each in (0, 8, 15):
+        measured[each] = conversion.simulate(run, each, f"code{each}")["gain_db"]
+        print(f"model: code {each}, model {predicted[each]:.2f} dB, transistors {measured[each]:.2f} dB, "
+              f"mismatch {equations.mismatch_db(lna_s[each]['s22'], small['gamma']):+.2f} dB", flush=True)
+        figure(f"tran_gain_code{each}_db", measured[each])
+    figure("gain_error_db", max(abs(predicted[each] - measured[each]) for each in measured))
+
+    # Compression and noise at the trimmed code
+    s = lna_s[code]
+    lna_gains = model_runs.lna_curve(run, code)
+    taken = [point["taken_dbm"] for point in mixer]
+    mixer_gains = [point["gain_taken_db"] for point in mixer]
+    receiver = equations.cascade_compression(model_runs.LNA_LEVELS_DBM, lna_gains, taken, mixer_gains)
+    figure("p1db_in_dbm", equations.input_p1db_dbm(model_runs.LNA_LEVELS_DBM, lna_gains, taken, mixer_gains))
+    nf_dsb = equations.cascade_noise_db(lna_nf, equations.available_gain(s["s21"], s["s22"]), mixer_nf)
+    figure("nf_db", nf_dsb)
+    figure("nf_ssb_db", equations.single_sideband_db(nf_dsb, abs(s["s21"]) ** 2, abs(s["s21_image"]) ** 2))
+    figure("lna_nf_db", lna_nf)
+    figure("mixer_nf_dsb_db", mixer_nf)
+    figure("mixer_gain_db", small["gain_db"])
+    figure("mixer_gamma_mag", abs(small["gamma"]))
+    figure("mixer_gamma_deg", math.degrees(cmath.phase(small["gamma"])))
+
+    # Curves for the datasheet's plots
+    curves = {"trim_code": code, "model_gain_db": [predicted[each] for each in range(16)],
+              "transistor_gain_db": {str(each): value for each, value in measured.items()},
+              "levels_dbm": list(model_runs.LNA_LEVELS_DBM), "lna_gain_db": lna_gains,
+              "receiver_gain_db": receiver, "mixer_taken_dbm": taken, "mixer_gain_db": mixer_gains}
+    with open(os.path.join(run.folder, "model_curves.json"), "w") as handle:
+        json.dump(curves, handle, indent=1)
+
+
 def op_table(run, options):
     from . import optable, trim
 
-    code, _ = trim.search(run)
+    code = trim.search(run).code
     for name, value in optable.measure(run, code).items():
         figure(name, value)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["conversion", "lna", "psrr", "compression", "op_table"])
+    parser.add_argument("bench", choices=["conversion", "lna", "psrr", "compression", "trim", "model", "op_table"])
     parser.add_argument("--step", type=float, default=float(os.environ.get("PEGARX_PSRR_STEP", 0)) or None,
                         help="psrr: largest time step in s (default: the bench's own, or PEGARX_PSRR_STEP)")
     parser.add_argument("--tone", type=float, default=float(os.environ.get("PEGARX_PSRR_TONE", 0.01)),

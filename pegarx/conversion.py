@@ -27,6 +27,7 @@ PREHEAT = 3e-9
 PREHEAT_FIT = 1e-9
 
 SIGNALS = ["v(if_p)", "v(if_n)", "i(vsup)", "v(temp_sense)", "v(vcc)"]
+TEMPLATE = "conversion.sp"
 
 # Settling of every run of this bench process, which a comparison run may change
 settings = {"settle": SETTLE, "preheat": True}
@@ -42,15 +43,15 @@ def code_bits(code):
     return {f"b{bit}": (int(code) >> bit) & 1 for bit in range(4)}
 
 
-def bench_text(run):
-    with open(os.path.join(spice.ROOT, "benches", "conversion.sp")) as handle:
+def bench_text(run, template=TEMPLATE):
+    with open(os.path.join(spice.ROOT, "benches", template)) as handle:
         return run.netlist_text() + handle.read()
 
 
-def write_deck(run, tag, params, temp, vdd, probe_lines):
+def write_deck(run, tag, params, temp, vdd, probe_lines, template=TEMPLATE):
     setup = spice.write_setup(run.folder, f"setup_{tag}.spice", run.header, run.netlist, params, temp, vdd)
     probes = f"probes_{tag}.spice"
-    deck = spice.deck("conversion.sp", run.folder, f"conversion_{tag}.sp",
+    deck = spice.deck(template, run.folder, f"{os.path.splitext(template)[0]}_{tag}.sp",
                       {"setup.spice": os.path.basename(setup), "probes.spice": probes})
     with open(os.path.join(run.folder, probes), "w") as handle:
         handle.write("\n".join(probe_lines) + "\n")
@@ -62,20 +63,22 @@ def conditions(run, temp, vdd):
     return (run.temp if temp is None else temp, run.vdd if vdd is None else vdd)
 
 
-def initial_temperatures(run, temp=None, vdd=None):
+def initial_temperatures(run, temp=None, vdd=None, template=TEMPLATE):
     """Temperatures that the LO sets in each npn13G2, as .ic values for later runs."""
-    key = conditions(run, temp, vdd)
+    key = (*conditions(run, temp, vdd), template)
     if not settings["preheat"]:
         return {}
     if key in _starts:
         return _starts[key]
     tag = f"preheat_{key[0]:g}c_{key[1]:g}v"
+    if template != TEMPLATE:
+        tag += "_" + os.path.splitext(template)[0]
     params = dict(code_bits(8), vrf=0, vlo=LO_OPEN_V, tstep=STEP, tstop=PREHEAT)
-    devices = netlist.thermal_nodes(bench_text(run), "xdut")
+    devices = netlist.thermal_nodes(bench_text(run, template), "xdut")
     names = [f"v({node})" for node, _ in devices]
     deck = write_deck(run, tag, params, temp, vdd,
                       [".control", "save " + " ".join(names), "run",
-                       f"wrdata thermal_{tag}.txt " + " ".join(names), ".endc"])
+                       f"wrdata thermal_{tag}.txt " + " ".join(names), ".endc"], template)
     print(f"conversion: {tag}, LO start from the operating point, running", flush=True)
     _, cpu = spice.run(deck)
     time, rises = wrdata.read(os.path.join(run.folder, f"thermal_{tag}.txt"), names)
@@ -90,33 +93,37 @@ def initial_temperatures(run, temp=None, vdd=None):
     return starts
 
 
-def simulate(run, code, tag, temp=None, vdd=None, rf_open_v=RF_OPEN_V):
+def simulate(run, code, tag, temp=None, vdd=None, rf_open_v=RF_OPEN_V, template=TEMPLATE, keep=()):
     """Run the conversion transient at one code and return its figures.
 
-    temp and vdd override the corner's own. A run that this bench has already
-    made at the same code, temperature, supply and drive is not made again.
+    temp and vdd override the corner's own. template is the deck under benches/,
+    the whole receiver or a part of it that takes the same sources. keep names
+    more signals whose waveforms the result holds. A run
+    that this bench has already made with the same deck, code, temperature,
+    supply and drive is not made again.
     """
-    key = (code, *conditions(run, temp, vdd), rf_open_v)
+    key = (code, *conditions(run, temp, vdd), rf_open_v, template)
     if key in _results:
         print(f"conversion: {tag}, code {code}, same run as {_results[key]['tag']}", flush=True)
         return _results[key]
-    starts = initial_temperatures(run, temp, vdd)
+    starts = initial_temperatures(run, temp, vdd, template)
     folder = run.folder
     settle = settings["settle"]
     params = dict(code_bits(code), vrf=rf_open_v, vlo=LO_OPEN_V, tstep=STEP, tstop=settle + WINDOW)
 
     # List every npn13G2's collector and emitter for the VCE scan
-    pairs = netlist.devices(bench_text(run), "xdut")
+    pairs = netlist.devices(bench_text(run, template), "xdut")
     nodes = sorted({node for _, c, e in pairs for node in (c, e) if node != "0"})
     lines = [f".ic v({node})={value:.6f}" for node, value in sorted(starts.items())]
-    lines += [".control", "save " + " ".join(SIGNALS + [f"v({node})" for node in nodes]), "run",
-              f"wrdata signals_{tag}.txt " + " ".join(SIGNALS)]
+    signals_saved = SIGNALS + [name for name in keep if name not in SIGNALS]
+    lines += [".control", "save " + " ".join(signals_saved + [f"v({node})" for node in nodes]), "run",
+              f"wrdata signals_{tag}.txt " + " ".join(signals_saved)]
     lines += [f"wrdata vce_{tag}.txt " + " ".join(f"v({node})" for node in nodes), ".endc"]
-    deck = write_deck(run, tag, params, temp, vdd, lines)
+    deck = write_deck(run, tag, params, temp, vdd, lines, template)
 
     print(f"conversion: {tag}, code {code}, running", flush=True)
     _, cpu = spice.run(deck)
-    time, signals = wrdata.read(os.path.join(folder, f"signals_{tag}.txt"), SIGNALS)
+    time, signals = wrdata.read(os.path.join(folder, f"signals_{tag}.txt"), signals_saved)
     if time[-1] < (settle + WINDOW) * (1 - 1e-9):
         raise wrdata.DataError(f"{tag}: transient stopped at {time[-1]:g} s")
 
@@ -132,10 +139,13 @@ def simulate(run, code, tag, temp=None, vdd=None, rf_open_v=RF_OPEN_V):
         "gain_db": gain_db,
         "if_amplitude_v": if_amplitude,
         "offset_mv": 1e3 * np.trapezoid(differential[window], time[window]) / span,
+        "lo_leak_mv": 1e3 * tone.amplitude(time, differential, F_LO, settle, round(F_LO * WINDOW)),
         "supply_ma": -1e3 * np.trapezoid(signals["i(vsup)"][window], time[window]) / span,
         "temp_c": float(np.mean(signals["v(temp_sense)"])),
         "vcc_v": float(np.mean(signals["v(vcc)"])),
         "cpu_s": cpu,
+        "settle": settle,
+        "waveforms": (time, {name: signals[name] for name in keep}),
     }
 
     # Largest VCE of every npn13G2 over the whole transient

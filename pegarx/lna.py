@@ -17,26 +17,26 @@ S22_POINTS = (1e9, 10e9, 110e9)
 STAGE_NAMES = [f"S_{i}_{j}" for i in range(1, 5) for j in range(1, 5)]
 
 
-def code_loop(run, folder, probes, names, prefix):
+def code_loop(run, folder, probes, names, prefix, analysis):
     # Set the trim pins for each code and sweep
     lines = [".control"]
     for code in range(16):
         for bit, value in code_bits(code).items():
             lines.append(f"alter vtrim{bit[1]} dc = {run.vdd * value}")
-        lines.append(f"sp lin {POINTS} {F_START} {F_STOP}")
+        lines.append(analysis)
         lines.append(f"wrdata {prefix}_code{code}.txt " + " ".join(names))
     lines.append(".endc")
     with open(os.path.join(folder, probes), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 
-def sweep(run, template, tag, names, params=None):
+def sweep(run, template, tag, names, params=None, analysis=f"sp lin {POINTS} {F_START} {F_STOP}"):
     folder = run.folder
     setup = spice.write_setup(folder, f"setup_{tag}.spice", run.header, run.netlist, params or {})
     probes = f"probes_{tag}.spice"
     deck = spice.deck(template, folder, f"{tag}.sp",
                       {"setup.spice": os.path.basename(setup), "probes.spice": probes})
-    code_loop(run, folder, probes, names, tag)
+    code_loop(run, folder, probes, names, tag, analysis)
     print(f"lna: {tag}, 16 codes, running", flush=True)
     _, cpu = spice.run(deck)
     return cpu
@@ -97,16 +97,39 @@ def measure(run, code):
     return figures
 
 
-def noise_figure(run, code):
+def noise_figures(run, codes, frequency=F_GAIN, tag="lna_noise"):
+    """Noise figure of the LNA at one frequency for each code, as {code: dB}."""
     folder = run.folder
-    setup = spice.write_setup(folder, "setup_lna_noise.spice", run.header, run.netlist, code_bits(code))
-    deck = spice.deck("lna_noise.sp", folder, "lna_noise.sp", {"setup.spice": os.path.basename(setup)})
-    print(f"lna: noise at code {code}, running", flush=True)
+    setup = spice.write_setup(folder, f"setup_{tag}.spice", run.header, run.netlist, code_bits(codes[0]))
+    probes = f"probes_{tag}.spice"
+    deck = spice.deck("lna_noise.sp", folder, f"{tag}.sp",
+                      {"setup.spice": os.path.basename(setup), "probes.spice": probes})
+
+    # Each noise analysis adds a spectrum plot and an integrated one
+    lines = [".control"]
+    for index, code in enumerate(codes):
+        for bit, value in code_bits(code).items():
+            lines.append(f"alter vtrim{bit[1]} dc = {run.vdd * value}")
+        lines += [f"noise v(rf_out) vsource lin 1 {frequency:g} {frequency:g} 1",
+                  f"setplot noise{2 * index + 1}", f"echo noise_code = {code}",
+                  "print onoise_spectrum onoise_rsource"]
+    lines.append(".endc")
+    with open(os.path.join(folder, probes), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+    print(f"lna: noise at {frequency / 1e9:g} GHz, codes {', '.join(map(str, codes))}, running", flush=True)
     text, _ = spice.run(deck)
     found = {}
-    for name in ("onoise_spectrum", "onoise_rsource"):
+    for name in ("noise_code", "onoise_spectrum", "onoise_rsource"):
         values = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
-        if len(values) != 1:
-            raise wrdata.DataError(f"lna_noise: {name} printed {len(values)} times")
-        found[name] = float(values[0])
-    return noise.noise_figure_db(found["onoise_spectrum"], found["onoise_rsource"], run.temp)
+        if len(values) != len(codes):
+            raise wrdata.DataError(f"{tag}: {name} printed {len(values)} times for {len(codes)} codes")
+        found[name] = [float(value) for value in values]
+    if found["noise_code"] != [float(code) for code in codes]:
+        raise wrdata.DataError(f"{tag}: codes printed out of order")
+    return {code: noise.noise_figure_db(total, source, run.temp)
+            for code, total, source in zip(codes, found["onoise_spectrum"], found["onoise_rsource"])}
+
+
+def noise_figure(run, code):
+    return noise_figures(run, [code])[code]

@@ -39,6 +39,11 @@ def mu(s):
     return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
 
 
+def mu_prime(s):
+    """Edwards-Sinsky mu': the same distance at the source plane."""
+    return mu(swap_ports(s))
+
+
 def db(value):
     return 20 * np.log10(np.abs(value))
 

@@ -1,5 +1,6 @@
 """Production trim of the LNA current."""
 
+import collections
 import math
 
 from . import spice
@@ -30,18 +31,52 @@ def pick_code(code_a, gain_a, code_b, gain_b, target=TARGET_DB):
     return code, residual
 
 
-def search(run):
-    """Measure conversion gain at two codes at the corner's process, 27 C and 1.8 V."""
+def verify(code, measured_db, step_db, target=TARGET_DB):
+    """The code one step toward the target when the measured residual exceeds half a
+    step, else the same code. The result stays within 0 to 15."""
+    residual = measured_db - target
+    if abs(residual) <= step_db / 2:
+        return code
+    return int(min(15, max(0, code + (-1 if residual > 0 else 1))))
+
+
+Trim = collections.namedtuple("Trim", "code interpolated_db measured_db temp_c vdd_v stepped")
+
+
+def measure(run, code, tag):
+    """Conversion gain at one code at the corner's process, 27 C and 1.8 V."""
     from . import conversion
 
-    gains = []
-    for code in CODES:
-        result = conversion.simulate(run, code, f"trim_code{code}", temp=TEMP_C, vdd=VDD_V)
-        print(f"trim: code {code} ran at {result['temp_c']:.2f} C and {result['vcc_v']:.3f} V, "
-              f"gain {result['gain_db']:.2f} dB", flush=True)
-        if abs(result["temp_c"] - TEMP_C) > 0.01 or abs(result["vcc_v"] - VDD_V) > 1e-3:
-            raise spice.SimulationError("the trim run did not hold 27 C and 1.8 V")
-        gains.append(result["gain_db"])
-    code, residual = pick_code(CODES[0], gains[0], CODES[1], gains[1])
-    print(f"trim: code {code}, residual {residual:+.2f} dB against {TARGET_DB:.1f} dB", flush=True)
-    return code, residual
+    result = conversion.simulate(run, code, tag, temp=TEMP_C, vdd=VDD_V)
+    print(f"trim: code {code} ran at {result['temp_c']:.2f} C and {result['vcc_v']:.3f} V, "
+          f"gain {result['gain_db']:.2f} dB", flush=True)
+    if abs(result["temp_c"] - TEMP_C) > 0.01 or abs(result["vcc_v"] - VDD_V) > 1e-3:
+        raise spice.SimulationError("the trim run did not hold 27 C and 1.8 V")
+    return result
+
+
+def search(run):
+    """Production trim: interpolate between two codes, then measure the picked code and
+    step one code when its residual exceeds half a step."""
+    first, second = (measure(run, code, f"trim_code{code}") for code in CODES)
+    code, interpolated = pick_code(CODES[0], first["gain_db"], CODES[1], second["gain_db"])
+    step = (second["gain_db"] - first["gain_db"]) / (CODES[1] - CODES[0])
+    print(f"trim: code {code}, interpolated residual {interpolated:+.2f} dB against {TARGET_DB:.1f} dB, "
+          f"{step:.2f} dB a code", flush=True)
+
+    # Verify the picked code, and step once if it misses by more than half a step
+    picked = measure(run, code, "trim_verify")
+    measured = picked["gain_db"] - TARGET_DB
+    stepped = verify(code, picked["gain_db"], step)
+    moved = False
+    if stepped != code:
+        again = measure(run, stepped, "trim_step")
+        print(f"trim: code {code} measured {measured:+.2f} dB, past half a step, code {stepped} "
+              f"measured {again['gain_db'] - TARGET_DB:+.2f} dB", flush=True)
+        if abs(again["gain_db"] - TARGET_DB) < abs(measured):
+            code, picked, measured, moved = stepped, again, again["gain_db"] - TARGET_DB, True
+            interpolated = first["gain_db"] + step * (code - CODES[0]) - TARGET_DB
+    result = Trim(code, interpolated, measured, picked["temp_c"], picked["vcc_v"], moved)
+    print(f"trim: code {code}, interpolated residual {interpolated:+.2f} dB, measured {measured:+.2f} dB, "
+          f"at {result.temp_c:.2f} C and {result.vdd_v:.3f} V", flush=True)
+    return result

@@ -26,6 +26,11 @@ def test_swapped_ports_change_mu():
     assert sparams.mu(swapped) == pytest.approx(0.75 / 0.55, abs=1e-12)
 
 
+def test_mu_prime_of_known_two_port():
+    print("mu' at the source plane: (1 - |S22|^2) / (|S11 - D conj(S22)| + |S12 S21|)")
+    assert sparams.mu_prime(TWOPORT) == pytest.approx(0.75 / 0.55, abs=1e-12)
+
+
 def test_read_case_file():
     print("reading the two-port from a wrdata file")
     frequency, s = sparams.read(os.path.join(CASES, "twoport.txt"), 1e9, 3e9, 3)

@@ -29,3 +29,86 @@ def test_gain_that_falls_with_code_fails():
         trim.pick_code(4, 16.0, 12, 15.0, target=16.0)
     with pytest.raises(ValueError):
         trim.pick_code(4, float("nan"), 12, 15.0, target=16.0)
+
+
+def test_verify_keeps_a_code_within_half_a_step():
+    print("0.4 dB a code: a measured residual of 0.2 dB or less keeps the code")
+    assert trim.verify(7, 16.19, 0.4, target=16.0) == 7
+    assert trim.verify(7, 15.81, 0.4, target=16.0) == 7
+
+
+def test_verify_steps_in_each_direction():
+    print("too much gain steps down a code, too little steps up")
+    assert trim.verify(7, 16.3, 0.4, target=16.0) == 6
+    assert trim.verify(7, 15.7, 0.4, target=16.0) == 8
+
+
+def test_verify_stays_in_range():
+    assert trim.verify(0, 16.5, 0.4, target=16.0) == 0
+    assert trim.verify(15, 15.0, 0.4, target=16.0) == 15
+
+
+class Gains:
+    """Conversion gain of each code, in place of the transient."""
+
+    def __init__(self, gains):
+        self.gains = gains
+        self.codes = []
+
+    def __call__(self, run, code, tag, temp=None, vdd=None):
+        self.codes.append(code)
+        return {"gain_db": self.gains[code], "temp_c": temp, "vcc_v": vdd}
+
+
+@pytest.fixture
+def gains(monkeypatch):
+    from pegarx import conversion
+
+    def install(table):
+        fake = Gains(table)
+        monkeypatch.setattr(conversion, "simulate", fake)
+        return fake
+    return install
+
+
+def test_search_verifies_the_picked_code(gains):
+    print("a straight line through the target: code 8 is measured once more and kept")
+    fake = gains({code: 14.0 + 0.25 * code for code in range(16)})
+    result = trim.search(None)
+    assert fake.codes == [4, 12, 8]
+    assert (result.code, result.stepped) == (8, False)
+    assert result.measured_db == pytest.approx(0.0)
+    assert (result.temp_c, result.vdd_v) == (trim.TEMP_C, trim.VDD_V)
+
+
+def test_search_steps_down_when_the_picked_code_is_high(gains):
+    print("code 8 measures 0.3 dB high against a 0.25 dB step, code 7 is 0.05 dB high")
+    table = {code: 14.0 + 0.25 * code for code in range(16)}
+    table[7], table[8] = 16.05, 16.3
+    fake = gains(table)
+    result = trim.search(None)
+    assert fake.codes == [4, 12, 8, 7]
+    assert (result.code, result.stepped) == (7, True)
+    assert result.measured_db == pytest.approx(0.05)
+    assert result.interpolated_db == pytest.approx(-0.25)
+
+
+def test_search_steps_up_when_the_picked_code_is_low(gains):
+    table = {code: 14.0 + 0.25 * code for code in range(16)}
+    table[8], table[9] = 15.7, 15.95
+    fake = gains(table)
+    result = trim.search(None)
+    assert fake.codes == [4, 12, 8, 9]
+    assert (result.code, result.stepped) == (9, True)
+    assert result.measured_db == pytest.approx(-0.05)
+
+
+def test_search_keeps_the_picked_code_when_the_step_is_worse(gains):
+    print("code 8 measures 0.3 dB high, code 7 0.4 dB low: code 8 stays")
+    table = {code: 14.0 + 0.25 * code for code in range(16)}
+    table[7], table[8] = 15.6, 16.3
+    fake = gains(table)
+    result = trim.search(None)
+    assert fake.codes == [4, 12, 8, 7]
+    assert (result.code, result.stepped) == (8, False)
+    assert result.measured_db == pytest.approx(0.3)
