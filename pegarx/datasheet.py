@@ -82,7 +82,9 @@ def limit_text(row):
         bounds.append(f"≥ {row['min']:g}")
     if "max" in row:
         bounds.append(f"≤ {row['max']:g}")
-    text = ", ".join(bounds) or "none"
+    if not bounds:
+        return "printed"
+    text = ", ".join(bounds) + (f" {row['unit']}" if row.get("unit") else "")
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
@@ -103,7 +105,7 @@ def rows_table(run, source):
         bench = row["figure"].split(".")[0]
         found = measured.get(row["name"], {})
         made = "model" if bench == "model" else source
-        lines.append([row.get("about", row["name"]), limit_text(row) + (f" {row['unit']}" if row.get("unit") else "")]
+        lines.append([row.get("about", row["name"]), limit_text(row)]
                      + [cell(found, corner) for corner in CORNERS] + [made])
     return table(["Row", "Limit"] + CORNERS + ["From"], lines)
 
@@ -111,17 +113,18 @@ def rows_table(run, source):
 def generate(run, label):
     report = json.load(open(os.path.join(run, "report.json")))
     extracted, schematic = netlists(run)
-    source = "transistors, " + ", ".join([f"{name} extracted" for name in extracted]
-                                         + [f"{name} schematic" for name in schematic])
-    parts = [f"Figures from {label}. Transistor figures come from lna_core extracted from its layout "
-             f"(capacitance only) with mixer, if_buffer and bias as schematics. Model figures come from "
-             f"pegarx/model.py with its parameters from block runs on the same netlists. signoff/pending "
-             f"lists what is not met."]
+    if not extracted:
+        raise ReportError(f"{run}: no cell was simulated from its extraction")
+    source = "extracted core"
+    parts = [f"Figures from {label}. Figures marked \"{source}\" come from transistors, with "
+             f"{', '.join(extracted)} extracted from its layout (capacitance only) and {', '.join(schematic)} "
+             f"as schematics. Figures marked \"model\" come from pegarx/model.py with its parameters from "
+             f"block runs on the same netlists. signoff/pending lists what is not met."]
 
     # Every row at every corner
     parts.append("### Every row at every corner\n\nA figure of a mismatch row gives the least and greatest over "
                  "its fixed-seed samples at tt, and vce_max is taken at 1.89 V.\n\n"
-                 + rows_table(run, "transistors"))
+                 + rows_table(run, source))
     goals = dict(report["checks"])["goals"]["figures"]
     parts.append(f"The gain spread after trim is {goals['gain_spread_db']['value']:.2f} dB (limit 3 dB) and "
                  f"before trim {goals['untrimmed_gain_spread_db']['value']:.2f} dB. slow_cold and slow_hot share "
@@ -140,7 +143,7 @@ def generate(run, label):
                      f"{at_corner['if_lo_leak_mv']:.1f}", f"{at_corner['if_offset_mv']:+.2f}"])
     parts.append("### Trim and conversion gain\n\nConversion gain is transducer gain from 50 Ω available "
                  "power at 60.5 GHz to the 100 Ω load at 500 MHz, at the corner's supply and temperature, "
-                 f"on {source}. The residuals are those of the production trim at 27 °C and 1.8 V, interpolated "
+                 "on the extracted core. The residuals are those of the production trim at 27 °C and 1.8 V, interpolated "
                  "and measured. The largest VCE is taken over the transient at 1.89 V. LO leakage is the 60 GHz "
                  "amplitude of the differential IF output, and the IF offset its mean, over the same window.\n\n"
                  + table(["Corner", "Trim code", "Interpolated residual (dB)", "Measured residual (dB)",

@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import re
 import sys
 
 import matplotlib
@@ -133,9 +134,19 @@ def psrr_plot(run, output, label):
     save(figure, output, label)
 
 
+def trimmed_signals(where):
+    """The data file of the trimmed run, which may be a trim run that the bench did not repeat."""
+    tag = "trimmed"
+    found = re.search(r"^conversion: trimmed, code \d+, same run as (\w+)$",
+                      open(os.path.join(where, "command.log")).read(), re.MULTILINE)
+    if found:
+        tag = found[1]
+    return os.path.join(where, f"signals_{tag}.txt")
+
+
 def waveform_plot(run, output, label):
     where = folder(run, "conversion", "tt")
-    time, signals = wrdata.read(os.path.join(where, "signals_trimmed.txt"), conversion.SIGNALS)
+    time, signals = wrdata.read(trimmed_signals(where), conversion.SIGNALS)
     differential = (signals["v(if_p)"] - signals["v(if_n)"]) * 1e3
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.plot(time * 1e9, differential, linewidth=0.6)
