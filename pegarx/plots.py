@@ -34,6 +34,16 @@ def save(figure, output, label):
     print(f"plots: wrote {output}")
 
 
+def finish(figure, axis, output, label, xlabel, ylabel, title, legend="best"):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(f"{title}\n{label}", fontsize=8)
+    axis.legend(fontsize=7, loc=legend)
+    axis.grid(True, which="both")
+    figure.tight_layout()
+    save(figure, output, label)
+
+
 def lna_plot(run, output, label):
     figure, axes = plt.subplots(2, len(CORNERS), figsize=(13, 5.2), sharex=True, sharey="row")
     for column, corner in enumerate(CORNERS):
@@ -84,14 +94,8 @@ def gain_plot(run, output, label):
         trimmed = datasheet.point(run, "conversion", corner, ["trim_code", "gain_db"])
         axis.plot(trimmed["trim_code"], trimmed["gain_db"], "*", markersize=11, color=colour)
     axis.axhline(12, color="k", linewidth=0.8)
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("conversion gain (dB)")
-    axis.set_title("Lines: model. Dots: transistors. Stars: trimmed code on transistors.\n" + label,
-                   fontsize=8)
-    axis.legend(fontsize=7, loc="lower right")
-    axis.grid(True)
-    figure.tight_layout()
-    save(figure, output, label)
+    finish(figure, axis, output, label, "trim code", "conversion gain (dB)",
+           "Lines: model. Dots: transistors. Stars: trimmed code on transistors.", "lower right")
 
 
 def compression_plot(run, output, label):
@@ -102,14 +106,8 @@ def compression_plot(run, output, label):
         axis.plot(found["levels_dbm"], found["receiver_gain_db"], "o-", color=COLOURS[corner],
                   label=f"{corner}, code {found['trim_code']}, P1dB {p1db:.1f} dBm")
     axis.axvline(-20, color="k", linewidth=0.8)
-    axis.set_xlabel("available input power at 60.5 GHz (dBm)")
-    axis.set_ylabel("conversion gain (dB)")
-    axis.set_title("Receiver compression from the blocks' curves (model), stretch limit -20 dBm\n" + label,
-                   fontsize=8)
-    axis.legend(fontsize=7, loc="lower left")
-    axis.grid(True)
-    figure.tight_layout()
-    save(figure, output, label)
+    finish(figure, axis, output, label, "available input power at 60.5 GHz (dBm)", "conversion gain (dB)",
+           "Receiver compression from the blocks' curves (model), stretch limit -20 dBm", "lower left")
 
 
 def psrr_plot(run, output, label):
@@ -125,13 +123,8 @@ def psrr_plot(run, output, label):
         values = datasheet.point(run, "psrr", corner, keys)
         axis.semilogx(mhz, [values[key] for key in keys], "o-", color=COLOURS[corner], label=corner)
     axis.axhline(25, color="k", linewidth=0.8)
-    axis.set_xlabel("supply tone (MHz)")
-    axis.set_ylabel("supply rejection (dB)")
-    axis.set_title("10 mV supply tones, LO running, trimmed code, limit 25 dB\n" + label, fontsize=8)
-    axis.legend(fontsize=7)
-    axis.grid(True, which="both")
-    figure.tight_layout()
-    save(figure, output, label)
+    finish(figure, axis, output, label, "supply tone (MHz)", "supply rejection (dB)",
+           "10 mV supply tones, LO running, trimmed code, limit 25 dB")
 
 
 def trimmed_signals(where):

@@ -60,6 +60,13 @@ class Gains:
         return {"gain_db": self.gains[code], "temp_c": temp, "vcc_v": vdd}
 
 
+def straight(**measured):
+    """14 dB at code 0 and 0.25 dB a code, with the gains given as code7=16.05 put in."""
+    table = {code: 14.0 + 0.25 * code for code in range(16)}
+    table.update({int(name[4:]): gain for name, gain in measured.items()})
+    return table
+
+
 @pytest.fixture
 def gains(monkeypatch):
     from pegarx import conversion
@@ -73,7 +80,7 @@ def gains(monkeypatch):
 
 def test_search_verifies_the_picked_code(gains):
     print("a straight line through the target: code 8 is measured once more and kept")
-    fake = gains({code: 14.0 + 0.25 * code for code in range(16)})
+    fake = gains(straight())
     result = trim.search(None)
     assert fake.codes == [4, 12, 8]
     assert (result.code, result.stepped) == (8, False)
@@ -83,9 +90,7 @@ def test_search_verifies_the_picked_code(gains):
 
 def test_search_steps_down_when_the_picked_code_is_high(gains):
     print("code 8 measures 0.3 dB high against a 0.25 dB step, code 7 is 0.05 dB high")
-    table = {code: 14.0 + 0.25 * code for code in range(16)}
-    table[7], table[8] = 16.05, 16.3
-    fake = gains(table)
+    fake = gains(straight(code7=16.05, code8=16.3))
     result = trim.search(None)
     assert fake.codes == [4, 12, 8, 7]
     assert (result.code, result.stepped) == (7, True)
@@ -94,9 +99,7 @@ def test_search_steps_down_when_the_picked_code_is_high(gains):
 
 
 def test_search_steps_up_when_the_picked_code_is_low(gains):
-    table = {code: 14.0 + 0.25 * code for code in range(16)}
-    table[8], table[9] = 15.7, 15.95
-    fake = gains(table)
+    fake = gains(straight(code8=15.7, code9=15.95))
     result = trim.search(None)
     assert fake.codes == [4, 12, 8, 9]
     assert (result.code, result.stepped) == (9, True)
@@ -105,9 +108,7 @@ def test_search_steps_up_when_the_picked_code_is_low(gains):
 
 def test_search_keeps_the_picked_code_when_the_step_is_worse(gains):
     print("code 8 measures 0.3 dB high, code 7 0.4 dB low: code 8 stays")
-    table = {code: 14.0 + 0.25 * code for code in range(16)}
-    table[7], table[8] = 15.6, 16.3
-    fake = gains(table)
+    fake = gains(straight(code7=15.6, code8=16.3))
     result = trim.search(None)
     assert fake.codes == [4, 12, 8, 7]
     assert (result.code, result.stepped) == (8, False)

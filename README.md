@@ -14,38 +14,40 @@ Pegarx is a 60 GHz receiver front end for IHP SG13G2, the I path of a direct-con
  trim3..0  ib_lna1 ib_lna2 ib_cas   ib_mix ib_lo         ib_buf
 ```
 
-The design contains no logic, no self-biased block and no feedback amplifier. Every current comes from the bench reference through MOS mirrors, and the trim pins drive the DAC switches directly.
+The design contains no logic, because the trim code is static and its four pins drive the DAC's switches directly, so nothing is clocked or stored. It has no self-biased block and no feedback amplifier either, and every current comes from the bench reference through MOS mirrors.
 
 ## Results
 
-Every figure below comes from run d429eb7, the signoff run of commit d429eb7 (`bash .ci/run` in a fresh clone: `signoff run` on signoff/pegarx.toml and signoff/lna_core.toml, four corners and eight mismatch samples). The LNA core is drawn, and every LNA row and every transient simulates its extraction (capacitance only) with the schematic mixer, IF buffer and bias block. signoff labels the receiver's rows "on the schematic", because their benches also hold those schematic cells. The datasheet (doc/datasheet.md) has the figures of every corner.
+Every figure below comes from run da6c042, the signoff run of commit da6c042 (`make signoff`: `signoff run` on signoff/pegarx.toml and signoff/lna_core.toml, four corners and eight mismatch samples). The LNA core is drawn, and every LNA row and every transient simulates its extraction (capacitance only) with the schematic mixer, IF buffer and bias block ("extracted core" below). signoff labels the receiver's rows "on the schematic", because their benches also hold those schematic cells. Model rows come from pegarx/model.py, whose parameters come from block runs on the same netlists at each corner. The datasheet (doc/datasheet.md) has the figures of every corner.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| conversion gain after trim | at least 12 dB | 14.71 dB | fast_cold | extracted core | met |
-| conversion gain at tt | at least 12 dB | 16.39 dB | tt | extracted core | met |
-| gain spread after trim | at most 3 dB | 1.68 dB | four corners | extracted core | met |
+| conversion gain after trim | at least 12 dB | 14.37 dB | fast_cold | extracted core | met |
+| conversion gain at tt | at least 12 dB | 15.94 dB | tt | extracted core | met |
+| gain spread after trim | at most 3 dB | 1.69 dB | four corners | extracted core | met |
 | gain spread before trim | printed | 2.52 dB | four corners | extracted core | |
-| supply current | at most 30 mA | 22.6 mA | tt | extracted core | met |
+| supply current | at most 30 mA | 22.1 mA | tt | extracted core | met |
 | largest VCE at 1.89 V | at most 1.6 V | 1.474 V | slow_cold | extracted core | met |
-| LNA S21 at 60 GHz | at least 15 dB | 19.38 dB | slow_hot | extracted | met |
-| LNA noise figure | at most 6 dB | 4.62 dB | slow_hot | extracted | met |
-| LNA mu, 1 to 110 GHz, every code | at least 1.05 | 1.301 | fast_cold | extracted | met |
-| input S11, 57 to 64 GHz | at most −7 dB | −10.20 dB | fast_cold | extracted | met |
-| supply rejection | at least 25 dB | 47.99 dB | fast_cold | extracted core | met |
+| LNA S21 at 60 GHz | at least 15 dB | 19.38 dB | slow_hot | extracted core | met |
+| LNA noise figure | at most 6 dB | 4.62 dB | slow_hot | extracted core | met |
+| LNA mu, 1 to 110 GHz, every code | at least 1.05 | 1.301 | fast_cold | extracted core | met |
+| input S11, 57 to 64 GHz | at most −7 dB | −10.29 dB | fast_cold | extracted core | met |
+| supply rejection | at least 25 dB | 44.10 dB | fast_cold | extracted core | met |
 | supply rejection with mismatch | at least 25 dB | 44.23 dB | tt sample 5 | extracted core | met |
-| trim code within 1 to 14 (project row) | 1 to 14 | 6 to 11 | four corners | extracted core | met |
-| each LNA stage's own mu (project row) | at least 1 | 1.039 | fast_cold | extracted | met |
-| LNA mu, every line doubled (project row) | at least 1.05 | 1.285 | fast_cold | extracted | met |
-| each stage's mu, every line doubled (project row) | at least 1 | 1.029 | fast_cold | extracted | met |
+| model agreement on conversion gain, codes 0, 8 and 15 | at most 1 dB | 0.094 dB | fast_cold | model against extracted core | met |
+| input P1dB (stretch) | at least −20 dBm | −25.1 dBm | slow_cold | model | missed, gates nothing |
+| receiver noise figure, double sideband (stretch, estimate) | at most 9 dB | 5.70 dB | slow_hot | model | met |
+| trim code within 1 to 14 (project row) | 1 to 14 | 5 to 11 | four corners | extracted core | met |
+| each LNA stage's own mu (project row) | at least 1 | 1.039 | fast_cold | extracted core | met |
+| LNA mu, every line doubled (project row) | at least 1.05 | 1.285 | fast_cold | extracted core | met |
+| each stage's mu, every line doubled (project row) | at least 1 | 1.029 | fast_cold | extracted core | met |
 | LNA mu of the drawn core at mid-scale bias (lna_core's row) | at least 1.05 | 1.301 | fast_cold | extracted | met |
-| model agreement | at most 1 dB | | | model | not built yet |
-| input P1dB, from the model (stretch) | at least −20 dBm | | | model | not built yet |
-| receiver noise figure, from the model (stretch) | at most 9 dB | | | model | not built yet |
 
-lna_core passes the kit's DRC with no error and matches its schematic in LVS, and both planted faults (a missing via in the layout, a bypassed output damping network in the LNA) are caught. The verdict of signoff/lna_core.toml is SIGNOFF PASS. The verdict of signoff/pegarx.toml is SIGNOFF OPEN, which is not a sign-off, because the model is not built yet. signoff/pending lists every open item with its reason, and `signoff run` prints them.
+The receiver noise figure is an estimate, because ngspice has no periodic noise analysis. Its single-sideband value, printed beside it, is 8.71 dB at slow_hot.
 
-Figures that no row holds, from runs on the same circuits: the receiver's input P1dB is −21.8 dBm at tt and −19.3 dBm at fast_cold (`make compression`), against an aim of −18 dBm. The mixer and buffer noise figure is 17.6 dB (tt) and 18.5 dB (slow_hot) double sideband, an estimate from .noise with the switches held (`make blocks`), and the receiver's by cascade 4.2 and 5.7 dB. At the crossed corners (`make crossed`) every row holds except the trim range, which pins at code 15 and 0 where the npn13G2 corner runs opposite the resistor and capacitor corners.
+lna_core passes the kit's DRC with no error and matches its schematic in LVS. The three planted faults (a missing via in the layout, a bypassed output damping network in the LNA, and a mixer input coil entered as 26 pH instead of 260 pH) are each caught. Both configurations end in SIGNOFF PASS. The input P1dB is a stretch row, which signoff prints and which gates nothing. It is missed at three corners and stands in signoff/pending with the trim's crossed corners, and `signoff run` prints that list.
+
+Figures that no row holds, from runs on the same circuits: on transistors the receiver's input P1dB is −21.4 dBm at tt and −24.8 dBm at slow_cold (`make compression CORNER=tt,slow_cold` on the circuits of commit da6c042), against −22.1 and −25.1 dBm from the model. At the crossed corners (`make crossed`, on the circuits of run d429eb7, which da6c042 keeps) every row holds except the trim range, which pins at code 15 and 0 where the npn13G2 corner runs opposite the resistor and capacitor corners.
 
 ## Tools
 
@@ -74,7 +76,8 @@ Other targets:
 
 | Target | Runs |
 |---|---|
-| `make lna`, `make psrr`, `make compression` | one bench at `CORNER` (tt by default, several as `CORNER=tt,fast_cold`) |
+| `make lna`, `make psrr`, `make model`, `make compression` | one bench at `CORNER` (tt by default, several as `CORNER=tt,fast_cold`) |
+| `make trim CORNER=...` | the production trim at one corner, which writes its code and measured residual into the datasheet's trim table |
 | `make blocks` | each block's own testbench at `CORNER` |
 | `make crossed` | the receiver's benches at corners that cross the specification's (benches/crossed.toml) |
 | `make op-table` | operating points at fast_cold and slow_cold |
@@ -90,10 +93,10 @@ Other targets:
 | models/passives.sp | lumped coil, line and balun models |
 | layout/ | lna_core.py, the gdstk script that draws the LNA core |
 | sizing/ | the npn13G2 fT, fmax and NFmin tables against current density, and their generator |
-| benches/ | the ngspice decks of the sign-off benches, and blocks/ for each block alone |
-| pegarx/ | measurements (S-parameters and mu, noise figure, tone amplitude, VCE scan, compression), the self-heating start, the production trim and the bench drivers |
+| benches/ | the ngspice decks of the sign-off benches and of the model's block runs, and blocks/ for each block alone |
+| pegarx/ | measurements (S-parameters and mu, noise figure, tone amplitude, VCE scan, compression), the self-heating start, the production trim, the receiver model (model.py) with the block runs that set it, and the bench drivers |
 | tests/ | pytest cases of the measurements and passive models, and in faults/ the planted faults |
 | signoff/ | the sign-off configurations (the receiver and the drawn core), the specification's limits and the pending list |
-| doc/ | datasheet, design review table, design notes, the plots lna_tt.png and conversion_tt.png (generated by pegarx/plots.py) and lna_core_layout.png (generated by layout/lna_core.py) |
+| doc/ | datasheet, design review table, design notes, the plots lna.png, gain_code.png, compression.png, psrr.png and conversion_tt.png (generated by pegarx/plots.py from a whole signoff run) and lna_core_layout.png (generated by layout/lna_core.py) |
 
-The benches conversion, lna and psrr are command benches. Each runs the production trim first (conversion gain at codes 4 and 12 at 27 C and 1.8 V, against a target of 16 dB), because benches share no results. Every transient starts with each npn13G2 that the LO heats or cools held at the temperature that the LO sets, measured by a first short run (design notes, Benches). Items not met yet are listed in signoff/pending with their figures, and `signoff run` prints them.
+The benches conversion, lna, psrr and model are command benches. Each runs the production trim first (conversion gain at codes 4 and 12 at 27 C and 1.8 V against a target of 16 dB, then the picked code once more, and a step of one code when it misses by more than half a step), because benches share no results. Every transient starts with each npn13G2 that the LO heats or cools held at the temperature that the LO sets, measured by a first short run (design notes, Benches). Items not met yet are listed in signoff/pending with their figures, and `signoff run` prints them.

@@ -112,6 +112,16 @@ Each entry is a failure met while building Pegarx, with its cause and the fix th
 
 **Crossed corners pin the trim.** With the npn13G2 slow against fast resistors and capacitors (85 C, 1.71 V) the trim reaches code 15 with a residual of -1.27 dB, and with the reverse (-20 C, 1.89 V) code 0 with +2.75 dB (`make crossed`). The networks balance the locked corners, where the npn13G2 and the capacitors move together, and detuning by the capacitor corner alone moves the LNA by more than the 4-bit current range covers. Every row still holds there, and the trim range is listed as open at those corners.
 
+## Model
+
+**The mixer's noise counted the bias block's.** Driven from the bias block instead of bench sources, the held-LO estimate of the mixer and buffer read 20.1 dB double sideband at tt against 17.6 dB. Nearly all of the difference was the pMOS output of ib_mix (xout_mix), whose 500 MHz noise reaches the transconductor's base and, with the switches held, the IF. In the running mixer that noise is chopped to the LO's odd harmonics, like the transconductor's own, so the IF part of the estimate now leaves out the bias block with the front end and reads 17.6 dB again. Its noise near 60.5 GHz stays in F_RF.
+
+**Device noise was counted twice.** ngspice prints each device's whole noise and then each of its sources under the device's name with a suffix (qnpn13g2 and qnpn13g2_ib), so a sum over every vector under a path counted each device twice and left the IF part negative at the LO peak. The estimate sums only the wholes. In these runs a PSP device's whole equals the sum of its parts, and the wholes add up to the total, at the crossing, at 0.09 rad and at the peak.
+
+**A two-point S-parameter sweep gave one point.** `sp lin 2 59.5g 60.5g` wrote only 59.5 GHz. The model's sweep uses three points from 59.5 to 60.5 GHz and reads the first and last.
+
+**The trim's interpolated code was one off at tt.** Codes 4 and 12 put 16 dB at code 6 with +0.18 dB, but code 6 measured +0.39 dB against a step of 0.37 dB, because the LNA's steps shrink with code. The verify step (design review, LR-5) moved tt to code 5 (-0.06 dB) and fast_cold from 7 to 6.
+
 ## Benches
 
 The runs in this section were made on the circuit of commit 65af9c5 with the bench decks of this section.
