@@ -95,7 +95,7 @@ def trim(run, options):
 
 
 def model(run, options):
-    from . import conversion, lna, model as equations, model_runs, trim
+    from . import compression, conversion, lna, model as equations, model_runs, trim
 
     code = trim.search(run).code
     figure("trim_code", code)
@@ -124,7 +124,9 @@ def model(run, options):
     taken = [point["taken_dbm"] for point in mixer]
     mixer_gains = [point["gain_taken_db"] for point in mixer]
     receiver = equations.cascade_compression(model_runs.LNA_LEVELS_DBM, lna_gains, taken, mixer_gains)
-    figure("p1db_in_dbm", equations.input_p1db_dbm(model_runs.LNA_LEVELS_DBM, lna_gains, taken, mixer_gains))
+    figure("p1db_in_dbm", compression.p1db(model_runs.LNA_LEVELS_DBM, receiver))
+    print("model: the noise figures below are estimates from .noise, because ngspice has no periodic "
+          "noise analysis", flush=True)
     nf_dsb = equations.cascade_noise_db(lna_nf, equations.available_gain(s["s21"], s["s22"]), mixer_nf)
     figure("nf_db", nf_dsb)
     figure("nf_ssb_db", equations.single_sideband_db(nf_dsb, abs(s["s21"]) ** 2, abs(s["s21_image"]) ** 2))

@@ -98,9 +98,9 @@ def simulate(run, code, tag, temp=None, vdd=None, rf_open_v=RF_OPEN_V, template=
 
     temp and vdd override the corner's own. template is the deck under benches/,
     the whole receiver or a part of it that takes the same sources. keep names
-    more signals whose waveforms the result holds. A run
-    that this bench has already made with the same deck, code, temperature,
-    supply and drive is not made again.
+    more signals whose waveforms the result holds. A run that this bench has
+    already made with the same deck, code, temperature, supply and drive is not
+    made again.
     """
     key = (code, *conditions(run, temp, vdd), rf_open_v, template)
     if key in _results:

@@ -4,8 +4,6 @@ import math
 
 import numpy as np
 
-from . import compression
-
 
 def db10(ratio):
     return 10 * math.log10(ratio)
@@ -73,8 +71,3 @@ def cascade_compression(levels_dbm, first_gain_db, second_levels_dbm, second_gai
                              f"{taken[-1]:.1f} dBm")
         gains.append(gain + float(np.interp(delivered, taken, rate)))
     return gains
-
-
-def input_p1db_dbm(levels_dbm, first_gain_db, second_levels_dbm, second_gain_db):
-    gains = cascade_compression(levels_dbm, first_gain_db, second_levels_dbm, second_gain_db)
-    return compression.p1db(levels_dbm, gains)

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from pegarx import model
+from pegarx import compression, model
 
 
 def test_mismatch_at_minus_10_db_each_side():
@@ -37,19 +37,20 @@ def test_compression_of_the_second_stage():
     lna = [20.0] * len(levels)
     taken = [-30, -2, 0, 2, 4]
     mixer = [-5.0, -5.0, -5.5, -6.0, -7.0]
-    assert model.input_p1db_dbm(levels, lna, taken, mixer) == pytest.approx(-18.0)
+    assert compression.p1db(levels, model.cascade_compression(levels, lna, taken, mixer)) == pytest.approx(-18.0)
 
 
 def test_compression_of_the_first_stage():
     print("mixer flat, LNA 1 dB down at -15 dBm: receiver P1dB -15 dBm")
     levels = [-40, -20, -15, -10]
     lna = [20.0, 20.0, 19.0, 17.0]
-    assert model.input_p1db_dbm(levels, lna, [-30, 20], [-5.0, -5.0]) == pytest.approx(-15.0)
+    gains = model.cascade_compression(levels, lna, [-30, 20], [-5.0, -5.0])
+    assert compression.p1db(levels, gains) == pytest.approx(-15.0)
 
 
 def test_compression_past_the_mixer_curve_fails():
     with pytest.raises(ValueError):
-        model.input_p1db_dbm([-40, -20, -10], [20.0, 20.0, 20.0], [-30, 5], [-5.0, -6.0])
+        model.cascade_compression([-40, -20, -10], [20.0, 20.0, 20.0], [-30, 5], [-5.0, -6.0])
 
 
 def test_noise_cascade():
