@@ -166,8 +166,12 @@ CPU time of run da6c042 on an 8-core machine, from ``bench_cpu_s`` of each point
      -
      -
      - 82.3 (16 min 12 s on 8 cores)
+   * - whole ``bash .ci/run`` of commit 71fe18d in a fresh clone with an empty HOME (pip, pytest, layout, both configurations)
+     -
+     -
+     - 91.4 (18 min 14 s on 8 cores)
 
-On a 2-core machine the same work takes about 45 minutes, against the 120-minute limit.
+In that CI run the benches took 10.5 (conversion), 3.5 (lna), 50.7 (psrr) and 20.5 (model) CPU minutes, against 11.8, 3.8, 43.7 and 16.8 in run da6c042. On a 2-core machine the same work takes about 50 minutes, against the 120-minute limit.
 
 LNA rows on the schematic and on the extracted core
 ---------------------------------------------------
