@@ -11,17 +11,21 @@ from .conversion import F_RF, code_bits
 
 F_IMAGE = 2 * conversion.F_LO - F_RF
 
-# Available power at the mixer input, from small signal to past its 1 dB point
+# Available power at the mixer input, from small signal to past its 1 dB point.
+# The mixer's bias does not follow the trim code.
 MIXER_LEVELS_DBM = (-25, -8, -4, -1, 2, 5)
 MIXER_CODE = 8
 
-# LNA runs have no LO, so they settle with the LNA's own networks. The window
-# holds 60 RF periods after 1 ns.
-LNA_LEVELS_DBM = (-40, -26, -23, -21, -19, -17, -15, -13)
-LNA_SETTLE = 1e-9
+# LNA runs have no LO. Past compression the power into the mixer creeps up for
+# several ns as the stages' bias and temperature move, so the window of 60 RF
+# periods opens after 3 ns, where it reads about 0.1 dB low at -19 dBm (design
+# notes, Model).
+LNA_LEVELS_DBM = (-40, -26, -23, -21, -19, -17, -15)
+LNA_SETTLE = 3e-9
 LNA_PERIODS = 60
 
 LO_SIGNALS = ["v(xdut.lo_p)", "v(xdut.lo_n)"]
+PORT_SIGNALS = ["v(rf_in)", "v(rf_drive)"]
 
 # Held LO phases of the mixer noise estimate, in radians from the crossing to the peak
 NOISE_PHASES = (0, 0.02, 0.04, 0.05, 0.06, 0.07, 0.08, 0.09, 0.11, 0.13, 0.16, 0.2, 0.27, 0.35, 0.6, 1.0, 1.5708)
@@ -31,7 +35,6 @@ K_T0 = 1.380649e-23 * 290
 FRONT = tuple(f"xmix.{name}." for name in ("xq1", "xqref", "xrdeg", "xrdeg2", "xredc", "xrref", "xrb", "xrbref",
                                            "xcs", "xcb", "xcedc", "xlsh", "xlchoke"))
 BIAS = ("xbias.",)
-PORT_SIGNALS = ["v(rf_in)", "v(rf_drive)"]
 
 
 def lna_sparams(run):

@@ -120,6 +120,8 @@ Each entry is a failure met while building Pegarx, with its cause and the fix th
 
 **A two-point S-parameter sweep gave one point.** `sp lin 2 59.5g 60.5g` wrote only 59.5 GHz. The model's sweep uses three points from 59.5 to 60.5 GHz and reads the first and last.
 
+**The LNA's compression runs had not settled.** With the window opening 1 ns after the start, the power that the mixer takes from the LNA at tt, code 5 and -19 dBm rose through the window, and a run of 8 ns read -0.95 dBm at 0.25 ns, -0.87 dBm at 1.25 ns, -0.78 dBm at 3.25 ns and -0.69 dBm at 7.25 ns (windows of 30 RF periods), with a time constant near 3 ns. At fast_cold the drift across the 1 ns window was 0.23 dB at -21 dBm and 0.43 dB at -19 dBm, while -26 and -23 dBm held within 0.05 dB. The LNA's runs now open their window after 3 ns, where it reads about 0.1 dB low at -19 dBm, and the top level moved from -13 to -15 dBm to pay for part of the longer runs. The mixer's runs were checked the same way: at +5 dBm its supply current moved by 0.6 % from 1 to 3 ns. The receiver's own compression bench (`make compression`) opens its window 2 ns after the start and carries the same tail.
+
 **The trim's interpolated code was one off at tt.** Codes 4 and 12 put 16 dB at code 6 with +0.18 dB, but code 6 measured +0.39 dB against a step of 0.37 dB, because the LNA's steps shrink with code. The verify step (design review, LR-5) moved tt to code 5 (-0.06 dB) and fast_cold from 7 to 6.
 
 ## Benches
