@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work, and each fault found (DR-1 to DR-10) was fixed in the plan. A second reading of the plan added SR-1, and the first sign-off run added R-1. The review of the first landing found LR-1 to LR-6, and the crossed corners were run once outside CI. The table gives, for each case, the fix, the test or run that covers it, what that run showed, and what is still open.
 
-"Run da6c042" is the signoff run of commit da6c042 (``make signoff``, which runs ``signoff run`` on signoff/pegarx.toml and signoff/lna_core.toml), and "run d429eb7" the one of commit d429eb7, whose circuits da6c042 keeps. da6c042 added the model bench and the trim's verify step, which moved the trimmed codes at tt and fast_cold. The per-corner figures of run da6c042 are in the datasheet. Every transient and every LNA row uses lna_core as extracted from its layout (capacitance only) with the schematic mixer, IF buffer and bias block, although signoff labels the pegarx rows "on the schematic" because their benches hold schematic cells. The other runs named below were made with the ``make`` targets on the same circuits.
+"Run e3ffad7" is the signoff run of commit e3ffad7 (``make signoff``, which runs ``signoff run`` on signoff/pegarx.toml and signoff/lna_core.toml), and "run d429eb7" the one of commit d429eb7, whose circuits e3ffad7 keeps. The commits between them added the model bench and the trim's verify step, which moved the trimmed codes at tt and fast_cold. The per-corner figures of run e3ffad7 are in the datasheet. Every transient and every LNA row uses lna_core as extracted from its layout (capacitance only) with the schematic mixer, IF buffer and bias block, although signoff labels the pegarx rows "on the schematic" because their benches hold schematic cells. The other runs named below were made with the ``make`` targets on the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -19,13 +19,13 @@ The plan was reviewed before design work, and each fault found (DR-1 to DR-10) w
      - The trim range covers less than the process spread of gain at 27 C, so the code pins at 0 or 15 and the residual stays large.
      - high
      - The LNA networks are tuned so that every process peaks near 60.5 GHz, which cut the spread at one code from 7.2 to about 2 dB. The mirror references expand the DAC current, which runs from 0.57 to 1 of full scale. The trim target is 16 dB of conversion gain, near the middle of the window that every corner and sample reaches with codes 1 to 14.
-     - conversion bench at four corners and psrr bench at eight samples, run da6c042
+     - conversion bench at four corners and psrr bench at eight samples, run e3ffad7
      - Codes 5 (tt), 11 (slow_cold, slow_hot), 6 (fast_cold), and 3 to 9 over the samples. Gain at code 8 is 17.19, 14.67, 15.20 and 15.00 dB, trimmed 15.94, 15.45, 16.07 and 14.37 dB, a spread of 2.52 dB before and 1.69 dB after trim. The largest LNA step is 0.77 dB at a corner and 0.82 dB over the samples (LNA runs on the extracted core at 27 C). Nothing open at the specification's corners. The crossed corners pin the code (CC below).
    * - DR-2
      - slow_cold and slow_hot share one code, and the HBT stages lose gain from -20 to 85 C.
      - high
      - The LNA's own drift is 3.45 dB at one code (LNA runs on the extracted core, ss, 1.71 V). The mixer's rhigh degeneration and rsil loads and the buffer's three-fifths rhigh degeneration raise the mixer and buffer by 3.95 dB from slow_cold to slow_hot. No self-biased current source.
-     - conversion bench at slow_cold and slow_hot, runs d429eb7 and da6c042; mixer block bench at slow_cold and slow_hot (``make blocks CORNER=...``)
+     - conversion bench at slow_cold and slow_hot, runs d429eb7 and e3ffad7; mixer block bench at slow_cold and slow_hot (``make blocks CORNER=...``)
      - Both trim to code 11. Gain 15.45 dB at slow_cold and 16.07 dB at slow_hot, a drift of -0.62 dB against the 1.6 dB budget. Nothing open.
    * - DR-3
      - Judged at the worst of 16 codes, LNA S21 at slow_hot falls to about 13 dB.
@@ -55,7 +55,7 @@ The plan was reviewed before design work, and each fault found (DR-1 to DR-10) w
      - A model that multiplies 50 Ω gains misses the LNA-to-mixer mismatch by up to 0.9 dB.
      - medium
      - The model uses the complex LNA S22 and mixer input reflection.
-     - pytest ``test_mismatch_at_minus_10_db_each_side`` and ``test_mismatch_uses_the_product_not_its_conjugate``; model bench at four corners, run da6c042
+     - pytest ``test_mismatch_at_minus_10_db_each_side`` and ``test_mismatch_uses_the_product_not_its_conjugate``; model bench at four corners, run e3ffad7
      - The cascade gives +0.92 and -0.83 dB at -10 dB on each side. The mixer's input reflection with the LO running is 0.075 to 0.175, so the mismatch term is only 0.1 to 0.3 dB, and the model agrees with the transistors within 0.094 dB at codes 0, 8 and 15 at every corner (fast_cold worst). Nothing open.
    * - DR-8
      - Extraction gives capacitance only, so inductance in the cascode base bypass or ground return is not seen by the mu row.
@@ -67,14 +67,14 @@ The plan was reviewed before design work, and each fault found (DR-1 to DR-10) w
      - The supply-rejection transient may near the bench time-out.
      - medium
      - Every transient starts at the temperatures that the LO sets, the supply-rejection run uses 0.8 ps and reltol 1e-3 from a recorded comparison, and no bench repeats a run.
-     - CPU times of run da6c042 (LR-6 below)
-     - A conversion point takes 65 to 126 s of CPU, a psrr point 187 to 344 s and a model point 195 to 374 s. The whole signoff run took 82 CPU minutes. Nothing open.
+     - CPU times of run e3ffad7 (LR-6 below)
+     - A conversion point takes 57 to 110 s of CPU, a psrr point 204 to 371 s and a model point 255 to 514 s. The whole signoff run took 90 CPU minutes. Nothing open.
    * - DR-10
      - A 3 mA second stage and a 6 mA buffer tail put input P1dB near -24 dBm.
      - low
      - The buffer tail runs at 10.85 mA and the mixer takes +2 to +4 dBm at its input. The second LNA stage runs at 3.6 to 4.3 mA at the trimmed codes, set by the trim range.
-     - model bench at four corners, run da6c042 (stretch row input_p1db); ``make compression CORNER=tt,slow_cold`` on the same circuits
-     - Input P1dB from the model -22.1 (tt, code 5), -25.1 (slow_cold, code 11), -21.9 (slow_hot) and -19.8 dBm (fast_cold, code 6), against the -20 dBm stretch limit and the -18 dBm aim. On transistors (``make compression``) the receiver gives -21.4 dBm at tt and -24.8 dBm at slow_cold, so the model reads 0.7 and 0.2 dB low. The mixer and buffer lose 1 dB near +2 to +5 dBm at their input. Open: the LNA's second stage compresses first, worst at slow_cold where it has the least headroom and the trim runs it at code 11. A stretch row gates nothing, and the miss is listed in signoff/pending.
+     - model bench at four corners, run e3ffad7 (stretch row input_p1db); ``make compression CORNER=tt,slow_cold`` on the same circuits
+     - Input P1dB from the model -22.1 (tt, code 5), -25.0 (slow_cold, code 11), -21.9 (slow_hot) and -19.3 dBm (fast_cold, code 6), against the -20 dBm stretch limit and the -18 dBm aim. On transistors (``make compression`` on the circuits of commit da6c042, whose windows open after 2 ns) the receiver gives -21.4 dBm at tt and -24.8 dBm at slow_cold, 0.7 and 0.2 dB above the model. The mixer and buffer lose 1 dB near +2 to +5 dBm at their input. Open: the LNA's second stage compresses first, worst at slow_cold where it has the least headroom and the trim runs it at code 11. A stretch row gates nothing, and the miss is listed in signoff/pending.
    * - SR-1
      - mu at the outer ports can pass while the LNA oscillates between its stages, because mu proves stability only without unstable internal poles.
      - high
@@ -85,13 +85,13 @@ The plan was reviewed before design work, and each fault found (DR-1 to DR-10) w
      - With fixed-seed mismatch, supply ripple reached the IF differentially, 23.1 dB at tt sample 1.
      - high
      - The windows open after settling (LR-3), and the buffer pair is two instances a side.
-     - psrr bench at eight samples, run da6c042
+     - psrr bench at eight samples, run e3ffad7
      - 44.2 dB at worst (tt sample 5), 44.1 dB at worst over the corners (fast_cold, code 6). IF offset at most 7.77 mV over the samples, against the 10 mV budget. Nothing open.
    * - LR-1
      - The trim range is short of the process spread, the code pins at 15 and 0, and a tt sample one sigma low would land near 12.6 dB at slow_hot.
      - high
      - As DR-1, with the target at 16 dB.
-     - conversion bench at four corners and psrr bench at eight samples, run da6c042 (row trim_in_range)
+     - conversion bench at four corners and psrr bench at eight samples, run e3ffad7 (row trim_in_range)
      - Every corner and sample trims to 3 to 11. Gain at least 14.37 dB at every corner, spread 1.69 dB after trim and 2.52 dB before. Nothing open.
    * - LR-2
      - The cascode-base bypass and supply decoupling return to the core's own gnd, which extraction keeps ideal.
@@ -109,19 +109,19 @@ The plan was reviewed before design work, and each fault found (DR-1 to DR-10) w
      - The mixer input threw away 16 dB ahead of its transconductor, so the mixer and buffer reached about 23 dB of noise figure.
      - medium
      - A reactive match feeds a common-base transconductor through its series degeneration, with nothing ahead of it, and the excess gain is taken out in the loads and the buffer.
-     - model bench at four corners, run da6c042 (an estimate from .noise with the switches held at 17 LO phases, fed by the bias block, and the receiver by cascade)
+     - model bench at four corners, run e3ffad7 (an estimate from .noise with the switches held at 17 LO phases, fed by the bias block, and the receiver by cascade)
      - Mixer and buffer 17.6 (tt), 19.2 (slow_cold), 18.5 (slow_hot) and 17.5 dB (fast_cold) double sideband, against the 18 dB aim. With the LNA's noise figure and available gain at the trimmed code, the receiver is 4.26, 3.95, 5.70 and 3.33 dB double sideband, against the 9 dB stretch limit and the 7.5 dB aim at slow_hot, and 6.9, 6.9, 8.7 and 5.8 dB single sideband. Open: the mixer is 1.2 dB over its aim at slow_cold and 0.5 dB at slow_hot, which the receiver figure absorbs, and the input P1dB (DR-10).
    * - LR-5
      - The trim's residual is an interpolation, not a measurement.
      - medium
      - The production trim measures the picked code once more and steps one code toward the target when the measured residual exceeds half the interpolated step, keeping whichever of the two measures nearer. It reports the code, both residuals, and the temperature and supply of its runs.
-     - pytest ``test_verify_*`` and ``test_search_*`` (tests/test_trim.py); conversion bench at four corners, run da6c042; ``make trim``
+     - pytest ``test_verify_*`` and ``test_search_*`` (tests/test_trim.py); conversion bench at four corners, run e3ffad7; ``make trim``
      - tt moved from code 6 (interpolated +0.18 dB, measured +0.39 dB) to 5 (measured -0.06 dB), fast_cold from 7 to 6 (+0.02 dB), and slow measured +0.16 dB at code 11. Every measured residual is within 0.16 dB. Nothing open.
    * - LR-6
      - The whole signoff run took 255 CPU minutes.
      - high
      - Pre-heated starts, 2 ns of settling for gain windows, the supply-rejection tolerance from a recorded comparison, no repeated runs, Nx 5 and Nx 8 devices in the core, and a bias block of 22 PSP devices.
-     - ``make signoff`` of commit da6c042 on 8 cores
+     - ``make signoff`` of commit e3ffad7 on 8 cores
      - See CPU time below. Nothing open.
    * - CC
      - At corners that cross the specification's, a block may stop working or miss a row.
@@ -133,7 +133,7 @@ The plan was reviewed before design work, and each fault found (DR-1 to DR-10) w
 CPU time for LR-6
 -----------------
 
-CPU time of run da6c042 on an 8-core machine, from ``bench_cpu_s`` of each point (the CPU of every ngspice run of that point) and from ``time`` around ``make signoff``. The first landing's run took 255 CPU minutes and 42 minutes on 8 cores, and run d429eb7 58.3 CPU minutes.
+CPU time of run e3ffad7 on an 8-core machine, from ``bench_cpu_s`` of each point (the CPU of every ngspice run of that point) and from ``time`` around ``make signoff``. The first landing's run took 255 CPU minutes and 42 minutes on 8 cores, and run d429eb7 58.3 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -144,34 +144,34 @@ CPU time of run da6c042 on an 8-core machine, from ``bench_cpu_s`` of each point
      - CPU in all (min)
    * - conversion bench
      - 8
-     - 65 to 126
-     - 11.8
+     - 57 to 110
+     - 10.5
    * - lna bench
      - 4
-     - 51 to 61
-     - 3.8
+     - 43 to 63
+     - 3.4
    * - psrr bench
      - 12
-     - 187 to 344
-     - 43.7
+     - 204 to 371
+     - 47.4
    * - model bench
      - 4
-     - 195 to 374
-     - 16.8
+     - 255 to 514
+     - 22.9
    * - planted mixer fault (conversion bench at four corners)
      - 4
      - not recorded
-     - inside the total below (110 s of wall time)
+     - inside the total below (98 s of wall time)
    * - ``make signoff`` (layout and both configurations)
      -
      -
-     - 82.3 (16 min 12 s on 8 cores)
+     - 89.9 (18 min 31 s on 8 cores)
    * - whole ``bash .ci/run`` of commit 71fe18d in a fresh clone with an empty HOME (pip, pytest, layout, both configurations)
      -
      -
      - 91.4 (18 min 14 s on 8 cores)
 
-In that CI run the benches took 10.5 (conversion), 3.5 (lna), 50.7 (psrr) and 20.5 (model) CPU minutes, against 11.8, 3.8, 43.7 and 16.8 in run da6c042. On a 2-core machine the same work takes about 50 minutes, against the 120-minute limit.
+Commit 71fe18d still opened the model's LNA window after 1 ns. The 3 ns window of e3ffad7 raised the model bench from 16.8 CPU minutes (run da6c042) to 22.9, so the same CI now takes about 98 CPU minutes, and on a 2-core machine about 55 minutes, against the 120-minute limit.
 
 LNA rows on the schematic and on the extracted core
 ---------------------------------------------------

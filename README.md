@@ -18,7 +18,7 @@ The design contains no logic, because the trim code is static and its four pins 
 
 ## Results
 
-Every figure below comes from run da6c042, the signoff run of commit da6c042 (`make signoff`: `signoff run` on signoff/pegarx.toml and signoff/lna_core.toml, four corners and eight mismatch samples). The LNA core is drawn, and every LNA row and every transient simulates its extraction (capacitance only) with the schematic mixer, IF buffer and bias block ("extracted core" below). signoff labels the receiver's rows "on the schematic", because their benches also hold those schematic cells. Model rows come from pegarx/model.py, whose parameters come from block runs on the same netlists at each corner. The datasheet (doc/datasheet.md) has the figures of every corner.
+Every figure below comes from run e3ffad7, the signoff run of commit e3ffad7 (`make signoff`: `signoff run` on signoff/pegarx.toml and signoff/lna_core.toml, four corners and eight mismatch samples). The LNA core is drawn, and every LNA row and every transient simulates its extraction (capacitance only) with the schematic mixer, IF buffer and bias block ("extracted core" below). signoff labels the receiver's rows "on the schematic", because their benches also hold those schematic cells. Model rows come from pegarx/model.py, whose parameters come from block runs on the same netlists at each corner. The datasheet (doc/datasheet.md) has the figures of every corner.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Every figure below comes from run da6c042, the signoff run of commit da6c042 (`m
 | supply rejection | at least 25 dB | 44.10 dB | fast_cold | extracted core | met |
 | supply rejection with mismatch | at least 25 dB | 44.23 dB | tt sample 5 | extracted core | met |
 | model agreement on conversion gain, codes 0, 8 and 15 | at most 1 dB | 0.094 dB | fast_cold | model against extracted core | met |
-| input P1dB (stretch) | at least −20 dBm | −25.1 dBm | slow_cold | model | missed, gates nothing |
+| input P1dB (stretch) | at least −20 dBm | −25.0 dBm | slow_cold | model | missed, gates nothing |
 | receiver noise figure, double sideband (stretch, estimate) | at most 9 dB | 5.70 dB | slow_hot | model | met |
 | trim code within 1 to 14 (project row) | 1 to 14 | 5 to 11 | four corners | extracted core | met |
 | each LNA stage's own mu (project row) | at least 1 | 1.039 | fast_cold | extracted core | met |
@@ -47,7 +47,7 @@ The receiver noise figure is an estimate, because ngspice has no periodic noise 
 
 lna_core passes the kit's DRC with no error and matches its schematic in LVS. The three planted faults (a missing via in the layout, a bypassed output damping network in the LNA, and a mixer input coil entered as 26 pH instead of 260 pH) are each caught. Both configurations end in SIGNOFF PASS. The input P1dB is a stretch row, which signoff prints and which gates nothing. It is missed at three corners and stands in signoff/pending with the trim's crossed corners, and `signoff run` prints that list.
 
-Figures that no row holds, from runs on the same circuits: on transistors the receiver's input P1dB is −21.4 dBm at tt and −24.8 dBm at slow_cold (`make compression CORNER=tt,slow_cold` on the circuits of commit da6c042), against −22.1 and −25.1 dBm from the model. At the crossed corners (`make crossed`, on the circuits of run d429eb7, which da6c042 keeps) every row holds except the trim range, which pins at code 15 and 0 where the npn13G2 corner runs opposite the resistor and capacitor corners.
+Figures that no row holds, from runs on the same circuits: on transistors the receiver's input P1dB is −21.4 dBm at tt and −24.8 dBm at slow_cold (`make compression CORNER=tt,slow_cold` on the circuits of commit da6c042, which e3ffad7 keeps), against −22.1 and −25.0 dBm from the model. At the crossed corners (`make crossed`, on the circuits of run d429eb7, which e3ffad7 keeps) every row holds except the trim range, which pins at code 15 and 0 where the npn13G2 corner runs opposite the resistor and capacitor corners.
 
 ## Tools
 
