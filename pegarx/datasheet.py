@@ -224,11 +224,8 @@ TRIM_HEADER = ["Corner", "Code", "Interpolated residual (dB)", "Measured residua
 
 
 def trim_row(folder, corner, label):
-    found = figures(os.path.join(folder, "spec", "trim", corner, "command.log"))
     keys = ["trim_code", "trim_interpolated_db", "trim_residual_db", "trim_stepped", "trim_temp_c", "trim_vdd_v"]
-    missing = [key for key in keys if key not in found]
-    if missing:
-        raise ReportError(f"trim {corner} printed no {', '.join(missing)}")
+    found = point(folder, "trim", corner, keys)
     return [corner, f"{found['trim_code']:.0f}", f"{found['trim_interpolated_db']:+.2f}",
             f"{found['trim_residual_db']:+.2f}", "yes" if found["trim_stepped"] else "no",
             f"{found['trim_temp_c']:.1f}", f"{found['trim_vdd_v']:.2f}", label]

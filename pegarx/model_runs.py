@@ -150,16 +150,12 @@ def lna_curve(run, code):
     window = LNA_PERIODS / F_RF
     gains = []
     for level in LNA_LEVELS_DBM:
-        tag = f"model_lna{level:+d}dbm"
+        tag = f"lna{level:+d}dbm"
         drive = compression.open_circuit_v(level)
         params = dict(code_bits(code), vrf=drive, tstep=conversion.STEP, tstop=LNA_SETTLE + window)
-        setup = spice.write_setup(folder, f"setup_{tag}.spice", run.header, run.netlist, params)
-        probes = f"probes_{tag}.spice"
-        deck = spice.deck("model_lna.sp", folder, f"{tag}.sp",
-                          {"setup.spice": os.path.basename(setup), "probes.spice": probes})
-        with open(os.path.join(folder, probes), "w") as handle:
-            handle.write("\n".join([".control", "save " + " ".join(signals), "run",
-                                    f"wrdata {tag}.txt " + " ".join(signals), ".endc"]) + "\n")
+        deck = conversion.write_deck(run, tag, params, None, None,
+                                     [".control", "save " + " ".join(signals), "run",
+                                      f"wrdata {tag}.txt " + " ".join(signals), ".endc"], "model_lna.sp")
         _, cpu = spice.run(deck)
         time, waves = wrdata.read(os.path.join(folder, f"{tag}.txt"), signals)
         if time[-1] < (LNA_SETTLE + window) * (1 - 1e-9):
