@@ -8,6 +8,9 @@ icas vcc ib_cas 100u
 
 * LNA with its matching networks between 50 ohm ports
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+
+* SoC's RF pad
+cpad rf_in 0 30f
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 xlna rf_in rf_out ib_lna1 ib_lna2 ib_cas vcc 0 lna
 .include ../cells/lna.sp

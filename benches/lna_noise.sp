@@ -27,6 +27,9 @@ rload_buf ib_buf 0 1.8k
 * 50 ohm source, and a noiseless 50 ohm load for the next stage
 vsource source 0 dc 0 ac 1
 rsource source rf_in 50
+
+* SoC's RF pad
+cpad rf_in 0 30f
 xlna rf_in rf_out ib_lna1 ib_lna2 ib_cas vcc 0 lna
 rload rf_out 0 50 noisy=0
 

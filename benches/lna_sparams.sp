@@ -26,6 +26,9 @@ rload_buf ib_buf 0 1.8k
 
 * whole LNA, port 1 at rf_in and port 2 at rf_out, line inductance times lscale
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+
+* SoC's RF pad
+cpad rf_in 0 30f
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 xlna rf_in rf_out ib_lna1 ib_lna2 ib_cas vcc 0 lna lscale={lscale}
 

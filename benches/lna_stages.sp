@@ -28,6 +28,9 @@ rload_buf ib_buf 0 1.8k
 * The 1 F block keeps port 2 from shorting the stage-1 bias at the plane. is2
 * is the DC block's input and carries no bias.
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+
+* SoC's RF pad
+cpad rf_in 0 30f
 vport2 plane_1 0 dc 0 ac 0 portnum 2 z0 50
 cblock_1 plane_1 is1 1
 vport3 is2 0 dc 0 ac 0 portnum 3 z0 50

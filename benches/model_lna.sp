@@ -17,9 +17,14 @@ rtrim1 trim1_drive trim1 1k
 vtrim0 trim0_drive 0 {vdd*b0}
 rtrim0 trim0_drive trim0 1k
 
-* RF at 60.5 GHz from 50 ohm, lo_in held at 0 V through its 50 ohm
+* RF at 60.5 GHz from 50 ohm
 vrf rf_drive 0 sin(0 {vrf} 60.5g)
 rrf rf_drive rf_in 50
+
+* SoC's RF pad
+cpad rf_in 0 30f
+
+* lo_in held at 0 V through its 50 ohm
 rlo lo_in 0 50
 
 xdut rf_in lo_in iref trim3 trim2 trim1 trim0 if_p if_n vcc 0 receiver_probed

@@ -17,10 +17,10 @@ rtrim1 trim1_drive trim1 1k
 vtrim0 trim0_drive 0 {vdd*b0}
 rtrim0 trim0_drive trim0 1k
 
-* RF at 60.5 GHz and LO at 60 GHz, each from 50 ohm
-vrf rf_drive 0 sin(0 {vrf} 60.5g)
+* RF and LO, each from 50 ohm
+vrf rf_drive 0 sin(0 {vrf} {frf})
 rrf rf_drive rf_in 50
-vlo lo_drive 0 sin(0 {vlo} 60g)
+vlo lo_drive 0 sin(0 {vlo} {flo})
 rlo lo_drive lo_in 50
 
 xdut rf_in lo_in iref trim3 trim2 trim1 trim0 if_p if_n vcc 0 receiver_back

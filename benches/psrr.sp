@@ -20,8 +20,13 @@ rtrim1 trim1_drive trim1 1k
 vtrim0 trim0_drive 0 {vdd*b0}
 rtrim0 trim0_drive trim0 1k
 
-* RF off into 50 ohm, LO at 60 GHz from 50 ohm
+* RF off into 50 ohm
 rrf rf_in 0 50
+
+* SoC's RF pad
+cpad rf_in 0 30f
+
+* LO at 60 GHz from 50 ohm
 vlo lo_drive 0 sin(0 {vlo} 60g)
 rlo lo_drive lo_in 50
 

@@ -11,6 +11,11 @@ import sys
 from . import spice, wrdata
 
 
+# Drive level and supply of the VCE scan under drive
+DRIVE_DBM = -20
+DRIVE_VDD = 1.89
+
+
 class Run:
     """One corner or sample of a bench, as signoff sets it up."""
 
@@ -21,6 +26,7 @@ class Run:
         self.corner = spice.environment("SIGNOFF_CORNER")
         self.temp = float(spice.environment("SIGNOFF_TEMP"))
         self.vdd = float(spice.environment("SIGNOFF_VDD"))
+        self.own_supply = own_supply(self.corner, self.vdd)
         spice.prepare(self.folder)
 
     def netlist_text(self):
@@ -28,18 +34,53 @@ class Run:
         return "\n".join(open(path).read() for path in parts)
 
 
+def own_supply(corner, vdd):
+    """False where a row's condition moved the supply off the corner's own, as for the
+    rows at 1.89 V. A corner outside the specification's (make crossed) counts as its own."""
+    from . import blocks
+
+    try:
+        _, _, nominal = blocks.corner_libraries(corner)
+    except ValueError:
+        return True
+    return abs(vdd - nominal) < 1e-6
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
 def conversion(run, options):
-    from . import conversion as bench, trim
+    from . import compression, conversion as bench, trim
 
     picked = trim.search(run)
     code = picked.code
     trimmed = bench.simulate(run, code, "trimmed")
     untrimmed = bench.simulate(run, 8, "code8")
-    worst = max(trimmed, untrimmed, key=lambda result: result["vce_max"])
+    small = [trimmed, untrimmed]
+
+    # Band edges after trim, at the corner's own supply
+    if run.own_supply:
+        band = [trimmed if f_rf == bench.F_RF else
+                bench.simulate(run, code, f"band{f_rf / 1e9:g}g", f_rf=f_rf, f_lo=f_rf - bench.F_IF)
+                for f_rf in bench.BAND]
+        small += band
+        gains = [result["gain_db"] for result in band]
+        for f_rf, gain in zip(bench.BAND, gains):
+            figure(f"gain_{f_rf / 1e9:g}ghz_db".replace(".", "p"), gain)
+        figure("gain_band_db", min(gains))
+        figure("band_ripple_db", max(gains) - min(gains))
+
+    # Drive at the band points, wherever the supply is at its top
+    if abs(run.vdd - DRIVE_VDD) < 1e-6:
+        drive = [bench.simulate(run, code, f"drive{f_rf / 1e9:g}g", rf_open_v=compression.open_circuit_v(DRIVE_DBM),
+                                f_rf=f_rf, f_lo=f_rf - bench.F_IF) for f_rf in bench.BAND]
+        driven = max(drive, key=lambda result: result["vce_max"])
+        print(f"conversion: at {DRIVE_DBM} dBm the largest VCE is at {driven['vce_device']}, "
+              f"RF {driven['f_rf'] / 1e9:g} GHz")
+        figure("vce_max_drive", driven["vce_max"])
+
+    worst = max(small, key=lambda result: result["vce_max"])
     print(f"conversion: {trimmed['devices']} npn13G2 scanned, largest VCE at {worst['vce_device']}")
     figure("gain_db", trimmed["gain_db"])
     figure("gain_untrimmed_db", untrimmed["gain_db"])

@@ -11,6 +11,9 @@ F_RF = 60.5e9
 F_LO = 60e9
 F_IF = 0.5e9
 
+# Band points, each with the LO one IF below the RF
+BAND = (57.5e9, 60.5e9, 63.5e9)
+
 # -40 dBm and 0 dBm available from 50 ohm, as open-circuit peak volts
 RF_OPEN_V = math.sqrt(8 * 50 * 1e-7)
 LO_OPEN_V = math.sqrt(8 * 50 * 1e-3)
@@ -63,17 +66,19 @@ def conditions(run, temp, vdd):
     return (run.temp if temp is None else temp, run.vdd if vdd is None else vdd)
 
 
-def initial_temperatures(run, temp=None, vdd=None, template=TEMPLATE):
+def initial_temperatures(run, temp=None, vdd=None, template=TEMPLATE, f_lo=F_LO):
     """Temperatures that the LO sets in each npn13G2, as .ic values for later runs."""
-    key = (*conditions(run, temp, vdd), template)
+    key = (*conditions(run, temp, vdd), template, f_lo)
     if not settings["preheat"]:
         return {}
     if key in _starts:
         return _starts[key]
     tag = f"preheat_{key[0]:g}c_{key[1]:g}v"
+    if f_lo != F_LO:
+        tag += f"_lo{f_lo / 1e9:g}g"
     if template != TEMPLATE:
         tag += "_" + os.path.splitext(template)[0]
-    params = dict(code_bits(8), vrf=0, vlo=LO_OPEN_V, tstep=STEP, tstop=PREHEAT)
+    params = dict(code_bits(8), vrf=0, vlo=LO_OPEN_V, frf=F_RF, flo=f_lo, tstep=STEP, tstop=PREHEAT)
     devices = netlist.thermal_nodes(bench_text(run, template), "xdut")
     names = [f"v({node})" for node, _ in devices]
     deck = write_deck(run, tag, params, temp, vdd,
@@ -93,23 +98,36 @@ def initial_temperatures(run, temp=None, vdd=None, template=TEMPLATE):
     return starts
 
 
-def simulate(run, code, tag, temp=None, vdd=None, rf_open_v=RF_OPEN_V, template=TEMPLATE, keep=()):
+def if_periods(f_rf, f_lo):
+    """Whole IF periods in the window. Every RF and LO product must also repeat in it."""
+    f_if = abs(f_rf - f_lo)
+    for frequency in (f_rf, f_lo, f_if):
+        cycles = frequency * WINDOW
+        if f_if <= 0 or abs(cycles - round(cycles)) > 1e-6:
+            raise ValueError(f"RF {f_rf:g} Hz and LO {f_lo:g} Hz do not repeat in the {WINDOW:g} s window")
+    return f_if, round(f_if * WINDOW)
+
+
+def simulate(run, code, tag, temp=None, vdd=None, rf_open_v=RF_OPEN_V, template=TEMPLATE, keep=(),
+             f_rf=F_RF, f_lo=F_LO):
     """Run the conversion transient at one code and return its figures.
 
     temp and vdd override the corner's own. template is the deck under benches/,
     the whole receiver or a part of it that takes the same sources. keep names
-    more signals whose waveforms the result holds. A run that this bench has
-    already made with the same deck, code, temperature, supply and drive is not
-    made again.
+    more signals whose waveforms the result holds. f_rf and f_lo must both repeat
+    in the window. A run that this bench has already made with the same deck,
+    code, temperature, supply, drive and frequencies is not made again.
     """
-    key = (code, *conditions(run, temp, vdd), rf_open_v, template)
+    key = (code, *conditions(run, temp, vdd), rf_open_v, template, f_rf, f_lo)
     if key in _results:
         print(f"conversion: {tag}, code {code}, same run as {_results[key]['tag']}", flush=True)
         return _results[key]
-    starts = initial_temperatures(run, temp, vdd, template)
+    f_if, periods = if_periods(f_rf, f_lo)
+    starts = initial_temperatures(run, temp, vdd, template, f_lo)
     folder = run.folder
     settle = settings["settle"]
-    params = dict(code_bits(code), vrf=rf_open_v, vlo=LO_OPEN_V, tstep=STEP, tstop=settle + WINDOW)
+    params = dict(code_bits(code), vrf=rf_open_v, vlo=LO_OPEN_V, frf=f_rf, flo=f_lo, tstep=STEP,
+                  tstop=settle + WINDOW)
 
     # List every npn13G2's collector and emitter for the VCE scan
     pairs = netlist.devices(bench_text(run, template), "xdut")
@@ -127,19 +145,20 @@ def simulate(run, code, tag, temp=None, vdd=None, rf_open_v=RF_OPEN_V, template=
     if time[-1] < (settle + WINDOW) * (1 - 1e-9):
         raise wrdata.DataError(f"{tag}: transient stopped at {time[-1]:g} s")
 
-    # IF tone over one whole IF period after settling
+    # IF tone over whole IF periods after settling
     differential = signals["v(if_p)"] - signals["v(if_n)"]
-    if_amplitude = tone.amplitude(time, differential, F_IF, settle)
+    if_amplitude = tone.amplitude(time, differential, f_if, settle, periods)
     gain_db = 20 * math.log10(if_amplitude / rf_open_v) + 10 * math.log10(2)
     window = time >= settle
     span = time[-1] - settle
     result = {
         "tag": tag,
         "code": code,
+        "f_rf": f_rf,
         "gain_db": gain_db,
         "if_amplitude_v": if_amplitude,
         "offset_mv": 1e3 * np.trapezoid(differential[window], time[window]) / span,
-        "lo_leak_mv": 1e3 * tone.amplitude(time, differential, F_LO, settle, round(F_LO * WINDOW)),
+        "lo_leak_mv": 1e3 * tone.amplitude(time, differential, f_lo, settle, round(f_lo * WINDOW)),
         "supply_ma": -1e3 * np.trapezoid(signals["i(vsup)"][window], time[window]) / span,
         "temp_c": float(np.mean(signals["v(temp_sense)"])),
         "vcc_v": float(np.mean(signals["v(vcc)"])),

@@ -4,7 +4,7 @@ import os
 import re
 
 from . import netlist, spice, wrdata
-from .conversion import LO_OPEN_V, RF_OPEN_V, code_bits
+from .conversion import F_LO, F_RF, LO_OPEN_V, RF_OPEN_V, code_bits
 
 BIAS_PINS = ["ib_lna1", "ib_lna2", "ib_cas", "ib_mix", "ib_lo", "ib_buf"]
 
@@ -12,7 +12,7 @@ BIAS_PINS = ["ib_lna1", "ib_lna2", "ib_cas", "ib_mix", "ib_lo", "ib_buf"]
 def measure(run, code):
     """Print the table and return the least VCE headroom figures."""
     folder = run.folder
-    params = dict(code_bits(code), vrf=RF_OPEN_V, vlo=LO_OPEN_V, tstep=1e-12, tstop=1e-12)
+    params = dict(code_bits(code), vrf=RF_OPEN_V, vlo=LO_OPEN_V, frf=F_RF, flo=F_LO, tstep=1e-12, tstop=1e-12)
     setup = spice.write_setup(folder, "setup_op.spice", run.header, run.netlist, params)
     deck = spice.deck("conversion.sp", folder, "op_table.sp",
                       {"setup.spice": os.path.basename(setup), "probes.spice": "probes_op.spice"})

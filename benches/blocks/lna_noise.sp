@@ -39,6 +39,9 @@ vbuf ib_buf 0 0.9
 vin source 0 dc 0 ac 1
 rsource source rf_in 50 dtemp=-10.15
 
+* SoC's RF pad
+cpad rf_in 0 30f
+
 * DUT and the mixer input as its load
 * The load is noiseless, so the figure is the LNA's own.
 xlna rf_in rf_out ib1 ib2 ibc vcc 0 lna

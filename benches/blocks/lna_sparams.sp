@@ -43,6 +43,7 @@ vbuf_b ib_buf_b 0 0.9
 * LNA between ports 1 and 2, port 2 standing for the matched mixer input
 xlna rf_in_a rf_out_a ib1_a ib2_a ibc_a vcc 0 lna lscale={lscale}
 vp1 rf_in_a 0 dc 0 ac 1 portnum 1 z0 50
+cpad_a rf_in_a 0 30f
 vp2 rf_out_a 0 dc 0 ac 1 portnum 2 z0 50
 
 * LNA cut between its stages, ports 3 to 6
@@ -50,6 +51,7 @@ vp2 rf_out_a 0 dc 0 ac 1 portnum 2 z0 50
 xsplit rf_in_b rf_out_b is1 is2 ib1_b ib2_b ibc_b vcc 0 lna_split lscale={lscale}
 cblock1 is1 port4 10n
 vp3 rf_in_b 0 dc 0 ac 1 portnum 3 z0 50
+cpad_b rf_in_b 0 30f
 vp4 port4 0 dc 0 ac 1 portnum 4 z0 50
 vp5 is2 0 dc 0 ac 1 portnum 5 z0 50
 vp6 rf_out_b 0 dc 0 ac 1 portnum 6 z0 50
