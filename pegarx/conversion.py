@@ -66,19 +66,21 @@ def conditions(run, temp, vdd):
     return (run.temp if temp is None else temp, run.vdd if vdd is None else vdd)
 
 
-def initial_temperatures(run, temp=None, vdd=None, template=TEMPLATE, f_lo=F_LO):
-    """Temperatures that the LO sets in each npn13G2, as .ic values for later runs."""
-    key = (*conditions(run, temp, vdd), template, f_lo)
+def initial_temperatures(run, temp=None, vdd=None, template=TEMPLATE):
+    """Temperatures that the LO sets in each npn13G2, as .ic values for later runs.
+
+    The LO runs at 60 GHz. Runs with the LO elsewhere in the band start from the same
+    temperatures (design notes, Benches).
+    """
+    key = (*conditions(run, temp, vdd), template)
     if not settings["preheat"]:
         return {}
     if key in _starts:
         return _starts[key]
     tag = f"preheat_{key[0]:g}c_{key[1]:g}v"
-    if f_lo != F_LO:
-        tag += f"_lo{f_lo / 1e9:g}g"
     if template != TEMPLATE:
         tag += "_" + os.path.splitext(template)[0]
-    params = dict(code_bits(8), vrf=0, vlo=LO_OPEN_V, frf=F_RF, flo=f_lo, tstep=STEP, tstop=PREHEAT)
+    params = dict(code_bits(8), vrf=0, vlo=LO_OPEN_V, frf=F_RF, flo=F_LO, tstep=STEP, tstop=PREHEAT)
     devices = netlist.thermal_nodes(bench_text(run, template), "xdut")
     names = [f"v({node})" for node, _ in devices]
     deck = write_deck(run, tag, params, temp, vdd,
@@ -123,7 +125,7 @@ def simulate(run, code, tag, temp=None, vdd=None, rf_open_v=RF_OPEN_V, template=
         print(f"conversion: {tag}, code {code}, same run as {_results[key]['tag']}", flush=True)
         return _results[key]
     f_if, periods = if_periods(f_rf, f_lo)
-    starts = initial_temperatures(run, temp, vdd, template, f_lo)
+    starts = initial_temperatures(run, temp, vdd, template)
     folder = run.folder
     settle = settings["settle"]
     params = dict(code_bits(code), vrf=rf_open_v, vlo=LO_OPEN_V, frf=f_rf, flo=f_lo, tstep=STEP,
