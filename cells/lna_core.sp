@@ -28,14 +28,14 @@
 * Each stage is two input PCells and one cascode PCell of Nx up to 10, because every npn13G2
 * instance costs a transient about as much as a PSP device. The kit draws each instance's area
 * with its own 10 % sigma whatever its Nx, so a stage of three instances detunes more per
-* mismatch sample than one of many Nx 1 devices (S21 rms 0.77 dB over 8 samples at tt).
+* mismatch sample than one of many Nx 1 devices (S21 at 60 GHz rms 0.34 dB over 8 samples at tt).
 
 .subckt lna_core pad_in match_in b1 e1 c1 vd1 couple e2 c2 vd2 pad_out damp trap
 + rk1 rk2 rd1 rd2 rr rt ib_lna1 ib_lna2 ib_cas vcc gnd
 
 * input DC block
-* 737 fF, series arm of the input match with the base coil
-xcin pad_in match_in cap_cmim w=22.11u l=22.11u
+* 700 fF, series arm of the input match with the base coil
+xcin pad_in match_in cap_cmim w=21.54u l=21.54u
 
 * stage 1
 * 2 x Nx 5, 3.5 mA at code 8 (0.35 mA/Nx), sizing table tt_27C row nx1_j0.25.
@@ -66,30 +66,35 @@ xrb1 ib_lna1 b1 gnd rppd w=0.5u l=1.69u
 xcr1 ib_lna1 rr cap_cmim w=20u l=20u
 
 * stage-1 supply
-* 20 Ohm, gives the stage-1 output a resistive load below 10 GHz, w 6 um for 5.5 mA at code 15
-xrd1 vcc vd1 gnd rsil w=6u l=15.91u
+* 35 Ohm, gives the stage-1 output a resistive load below 10 GHz. Its 0.12 V at code 8 holds
+* the stage-1 cascode under 1.45 V of VCE with -20 dBm at rf_in and 1.89 V. w 6 um for 5.5 mA
+* at code 15.
+xrd1 vcc vd1 gnd rsil w=6u l=28.76u
 * 603 fF
 xcd1 vd1 rd1 cap_cmim w=20u l=20u
 
 * interstage DC block
-* 57 fF, a small series arm keeps stage 2 from loading the stage-1 tank
-xcc couple b2 cap_cmim w=6.09u l=6.09u
+* 50 fF, series arm of the interstage match into the stage-2 base
+xcc couple b2 cap_cmim w=5.75u l=5.75u
 
 * stage 2
-* 2 x Nx 8, 4.3 mA at code 8 (0.27 mA/Nx), row nx1_j0.25. The degeneration coil
-* on e2 sets the gain, so the stage keeps its current for compression and its gain moves
-* less with process and temperature.
+* 2 x Nx 8, 5.6 mA at code 8 (0.35 mA/Nx), between rows nx1_j0.25 and nx1_j0.50. The stage
+* carries the whole swing into the mixer, so its current is set for output compression
+* (the LNA's gain into the mixer falls 1 dB near -15 dBm at rf_in).
 xq3a j2 b2 e2 gnd npn13G2 Nx=8
 xq3b j2 b2 e2 gnd npn13G2 Nx=8
-* Nx 8 at 0.54 mA/Nx, row nx1_j0.50
+* Nx 8 at 0.70 mA/Nx, between rows nx1_j0.50 and nx1_j0.75
 xq4 c2 k2 j2 gnd npn13G2 Nx=8
 
 * stage-2 mirror reference
-* 2 x Nx 1 at 105 uA each. The stage current grows 2.4 times from code 0 to 15.
+* 4 x Nx 1 at 53 uA each. The stage current grows 3.0 times from code 0 to 15, which gives
+* the trim its range (5.2 dB of S21 at tt).
 xqr2_0 ib_lna2 ref2_base ref2_emitter gnd npn13G2 Nx=1
 xqr2_1 ib_lna2 ref2_base ref2_emitter gnd npn13G2 Nx=1
-* 160 Ohm, 34 mV at 210 uA (code 8)
-xrre2 ref2_emitter gnd gnd rsil w=1u l=21.79u
+xqr2_2 ib_lna2 ref2_base ref2_emitter gnd npn13G2 Nx=1
+xqr2_3 ib_lna2 ref2_base ref2_emitter gnd npn13G2 Nx=1
+* 320 Ohm, 67 mV at 210 uA (code 8), w 0.5 um to keep it short enough to draw
+xrre2 ref2_emitter gnd gnd rsil w=0.5u l=22.0u
 * 19.9 kOhm, 20 times xrb2 as for stage 1
 xrr2 ib_lna2 ref2_base gnd rppd w=0.5u l=38.93u
 * 1 kOhm base feed
@@ -98,34 +103,38 @@ xrb2 ib_lna2 b2 gnd rppd w=0.5u l=1.69u
 xcr2 ib_lna2 rr cap_cmim w=20u l=20u
 
 * stage-2 supply
-* 20 Ohm, a resistive load below 10 GHz as for stage 1. Its 85 mV at code 8 keeps the
-* stage-2 cascode under 1.5 V of VCE with RF at 1.89 V. w 8 um for 6 mA at code 15.
-xrd2 vcc vd2 gnd rsil w=8u l=21.6u
+* 37 Ohm, a resistive load below 10 GHz as for stage 1. Its 0.2 V at code 8 keeps the stage-2
+* cascode under 1.5 V of VCE with -20 dBm at rf_in and 1.89 V. A larger drop would saturate it
+* at the bottom of the swing near -15 dBm at 1.71 V. w 6 um for 8.5 mA at code 15.
+xrd2 vcc vd2 gnd rsil w=6u l=30.48u
 * 603 fF
 xcd2 vd2 rd2 cap_cmim w=20u l=20u
 
 * output DC block and damping
-* 14 fF, series arm of the output match
-xcout c2 pad_out cap_cmim w=3u l=3u
+* 38 fF, series arm of the output match. With the load coil it puts about 75 to 110 Ohm on
+* the stage-2 collector across the band and the corners, so the collector swings about 0.4 V
+* with -20 dBm at rf_in.
+xcout c2 pad_out cap_cmim w=5u l=5u
 * 50 Ohm, what rf_out sees through the shunt coil below 10 GHz and near 110 GHz
 xrdamp damp rt gnd rsil w=2u l=13.13u
-* 70 fF, series-resonant with the trap coil near 37 GHz, so the resistor is mostly bypassed in band
-xcdamp trap rt cap_cmim w=6.77u l=6.77u
+* 87 fF, series-resonant with the trap coil near 33 GHz, so the resistor is partly bypassed in band
+xcdamp trap rt cap_cmim w=7.56u l=7.56u
 
 * cascode base voltage
-* vcas is 1.83 VBE of xqv at 27 C (1.42 V at tt). The upper arm is rhigh and rppd in series over
+* vcas is 1.86 VBE of xqv at 27 C (1.44 V at tt). The upper arm is rhigh and rppd in series over
 * an rhigh lower arm, so the ratio rises with temperature (+170 against -2300 ppm/K) and the lower
-* devices keep 0.47 V or more of VCE from slow_cold to slow_hot. With rhigh alone they fell to
-* 0.39 V at slow_hot. rppd also falls 12 % against rhigh at res_wcs, so part of the upper arm
-* stays rhigh. rsil would need some 3000 squares here.
+* devices keep 0.45 V or more of VCE from slow_cold to slow_hot up to code 15. With rhigh alone
+* they fell to 0.39 V at slow_hot. The ratio goes no higher, because ib_cas is left only 0.27 V
+* at slow_cold. rppd also falls 12 % against rhigh at res_wcs, so part of the upper arm stays
+* rhigh. rsil would need some 3000 squares here.
 * Nx 1 at 64 uA, only its VBE is used
 xqv qv_collector mult_base gnd gnd npn13G2 Nx=1
-* 2.4 kOhm in the collector holds xqv at 1.39 V of VCE at fast_cold, where vcas reaches 1.53 V
-xrqv ib_cas qv_collector gnd rppd w=0.5u l=4.5u
-* 7.8 kOhm rhigh and 15.4 kOhm rppd over 28 kOhm
+* 2.8 kOhm in the collector holds xqv at 1.40 V of VCE at fast_cold, where vcas reaches 1.55 V
+xrqv ib_cas qv_collector gnd rppd w=0.5u l=5.25u
+* 7.8 kOhm rhigh and 15.4 kOhm rppd over 27 kOhm
 xrv1a ib_cas mult_mid gnd rhigh w=0.5u l=2.3u
 xrv1b mult_mid mult_base gnd rppd w=0.5u l=30u
-xrv2 mult_base gnd gnd rhigh w=0.5u l=8.55u
+xrv2 mult_base gnd gnd rhigh w=0.5u l=8.25u
 * 1.35 pF, the outer capacitor of each C-R-C network
 xcvc ib_cas rr cap_cmim w=30u l=30u
 

@@ -61,12 +61,12 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   noise v(rf_out) vin lin 1 60g 60g
   let nf_code = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
   echo "code $code  $&nf_code"
-  if $code = 5
+  if $code = 8
     set nf_trimmed = "$&nf_code"
   end
   destroy all
 end
-echo "lna_noise: result at code 5, the code that tt trims to"
+echo "lna_noise: result at code 8, mid-scale"
 echo "nf_db $nf_trimmed"
 rusage time
 .endc

@@ -103,7 +103,7 @@ foreach lines 1 2
       if stage_min < $stage_worst
         set stage_worst = "$&stage_min"
       end
-      if $code = 5
+      if $code = 8
         let s11_max = db(vecmax(mag(S_1_1[113,127])))
         let s22_60 = db(S_2_2[119])
         let s22_1g = mag(S_2_2[1])
@@ -133,7 +133,7 @@ foreach lines 1 2
   end
 end
 
-echo "lna_sparams: results at code 5, the code that tt trims to"
+echo "lna_sparams: results at code 8, mid-scale"
 echo "s21_db $s21_db"
 echo "s11_db_57_64 $s11_db"
 echo "s22_db_60 $s22_band"
