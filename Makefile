@@ -4,15 +4,16 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+JOBS ?= 2
 
 .PHONY: all conversion lna psrr compression model test pytest layout signoff sizing blocks psrr-step psrr-residual \
-	settle-check crossed op-table trim docs clean
+	psrr-whole psrr-compare settle-check crossed op-table trim docs clean
 
 all: conversion
 
 # Run one bench at one corner and print its figures
 conversion lna psrr compression model:
-	$(SIGNOFF) sim signoff/pegarx.toml $@ --corner $(CORNER)
+	$(SIGNOFF) sim signoff/pegarx.toml $@ --corner $(CORNER) -j $(JOBS)
 
 test: pytest signoff
 
@@ -40,12 +41,23 @@ blocks:
 
 # Supply rejection at 0.4 ps and reltol 1e-4 against the bench's own 0.8 ps and 1e-3
 psrr-step:
-	PEGARX_PSRR_STEP=0.4e-12 PEGARX_PSRR_RELTOL=1e-4 $(SIGNOFF) sim signoff/pegarx.toml psrr --corner tt --samples 2
+	PEGARX_PSRR_STEP=0.4e-12 PEGARX_PSRR_RELTOL=1e-4 $(SIGNOFF) sim signoff/pegarx.toml psrr --corner tt --samples 2 \
+	  -j $(JOBS)
 
 # What the IF holds at the tone frequencies with the supply tones off. It prints no
 # supply rejection, so signoff reports its rows as not measured.
 psrr-residual:
-	PEGARX_PSRR_TONE=0 $(SIGNOFF) sim signoff/pegarx.toml psrr --corner tt --samples 2
+	PEGARX_PSRR_TONE=0 $(SIGNOFF) sim signoff/pegarx.toml psrr --corner tt --samples 8 -j $(JOBS) \
+	  --out build/signoff/psrr_residual
+
+# Supply rejection from Fourier terms over whole periods of every tone in 100 ns
+psrr-whole:
+	PEGARX_PSRR_WHOLE=1 $(SIGNOFF) sim signoff/pegarx.toml psrr --corner tt --samples 8 -j $(JOBS) \
+	  --out build/signoff/psrr_whole
+
+# The bench's fit against whole periods on the same waveforms, and against the tones off
+psrr-compare: psrr-whole psrr-residual
+	$(PYTHON) -m pegarx.psrr build/signoff/psrr_whole --off build/signoff/psrr_residual
 
 # Conversion gain 38 ns after a start from the operating point's temperatures
 settle-check:
@@ -54,21 +66,21 @@ settle-check:
 # The receiver's benches at corners that cross the specification's
 CROSSED := fast_hot_low,hbt_slow_passives_fast,hbt_fast_passives_slow
 crossed:
-	-$(SIGNOFF) sim benches/crossed.toml conversion --corner $(CROSSED)
-	-$(SIGNOFF) sim benches/crossed.toml lna --corner $(CROSSED)
-	-$(SIGNOFF) sim benches/crossed.toml psrr --corner $(CROSSED) --samples 0
+	-$(SIGNOFF) sim benches/crossed.toml conversion --corner $(CROSSED) -j $(JOBS)
+	-$(SIGNOFF) sim benches/crossed.toml lna --corner $(CROSSED) -j $(JOBS)
+	-$(SIGNOFF) sim benches/crossed.toml psrr --corner $(CROSSED) --samples 0 -j $(JOBS)
 
 # Operating point of every npn13G2 and bias output at the headroom corners
 op-table:
-	$(SIGNOFF) sim signoff/pegarx.toml op_table --corner fast_cold,slow_cold
+	$(SIGNOFF) sim signoff/pegarx.toml op_table --corner fast_cold,slow_cold -j $(JOBS)
 
 # Production trim at each corner of CORNER, its code and measured residual written into the datasheet
-TRIM_LABEL = make trim at commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- cells pegarx benches || echo ' with changes')
+COMMIT = commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- cells pegarx benches || echo ' with changes')
 comma := ,
 trim:
-	$(SIGNOFF) sim signoff/pegarx.toml trim --corner $(CORNER)
+	$(SIGNOFF) sim signoff/pegarx.toml trim --corner $(CORNER) -j $(JOBS)
 	@set -e; for corner in $(subst $(comma), ,$(CORNER)); do \
-	  $(PYTHON) -m pegarx.datasheet build/signoff/pegarx.sim.trim --trim $$corner --label "$(TRIM_LABEL)"; \
+	  $(PYTHON) -m pegarx.datasheet build/signoff/pegarx.sim.trim --trim $$corner --label "make trim at $(COMMIT)"; \
 	done
 
 # Datasheet tables and plots from a whole signoff run, named by LABEL

@@ -108,7 +108,7 @@ def psrr(run, options):
     from . import psrr as bench, trim
 
     code = trim.search(run).code
-    figures = bench.measure(run, code, options.step, options.tone, options.reltol, options.settle)
+    figures = bench.measure(run, code, options.step, options.tone, options.reltol, options.settle, options.whole)
     figure("trim_code", code)
     for name, value in figures.items():
         figure(name, value)
@@ -203,6 +203,9 @@ def main(argv=None):
                         help="psrr: supply tone amplitude in V, 0 for the settling check (or PEGARX_PSRR_TONE)")
     parser.add_argument("--reltol", type=float, default=float(os.environ.get("PEGARX_PSRR_RELTOL", 0)) or None,
                         help="psrr: relative tolerance (default: the deck's own, or PEGARX_PSRR_RELTOL)")
+    parser.add_argument("--whole", action="store_true", default=bool(os.environ.get("PEGARX_PSRR_WHOLE")),
+                        help="psrr: Fourier terms over whole periods of every tone in a 100 ns window, "
+                             "for the comparison with the fit (or PEGARX_PSRR_WHOLE)")
     parser.add_argument("--settle", type=float, default=float(os.environ.get("PEGARX_SETTLE", 0)) or None,
                         help="time before every Fourier window in s (default: the bench's own, or PEGARX_SETTLE)")
     parser.add_argument("--cold", action="store_true", default=bool(os.environ.get("PEGARX_COLD")),
