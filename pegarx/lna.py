@@ -61,6 +61,7 @@ def measure(run, code):
             s22_worst[f] = max(s22_worst[f], float(abs(sparams.at(frequency, s[:, 1, 1], f))))
         if each == code:
             figures["s21_db"] = float(sparams.db(sparams.at(frequency, s[:, 1, 0], F_GAIN)))
+            figures["s21_band_db"] = float(np.min(sparams.db(sparams.band(frequency, s[:, 1, 0], *BAND))))
             figures["s11_db"] = float(np.max(sparams.db(sparams.band(frequency, s[:, 0, 0], *BAND))))
     worst_code, worst_mu = sparams.worst(mu_by_code)
     figures["mu_min"] = worst_mu
