@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?= 2
 
 .PHONY: all conversion lna psrr compression model test pytest layout signoff sizing blocks psrr-step psrr-residual \
-	psrr-whole psrr-compare settle-check crossed op-table trim docs clean
+	psrr-whole psrr-compare settle-check crossed op-table trim if-response docs clean
 
 all: conversion
 
@@ -81,6 +81,15 @@ trim:
 	$(SIGNOFF) sim signoff/pegarx.toml trim --corner $(CORNER) -j $(JOBS)
 	@set -e; for corner in $(subst $(comma), ,$(CORNER)); do \
 	  $(PYTHON) -m pegarx.datasheet build/signoff/pegarx.sim.trim --trim $$corner --label "make trim at $(COMMIT)"; \
+	done
+
+# Conversion gain at IF 0.5, 1 and 1.5 GHz after trim at each corner of CORNER, written into
+# the datasheet's IF response table
+if-response:
+	$(SIGNOFF) sim signoff/pegarx.toml if_response --corner $(CORNER) -j $(JOBS)
+	@set -e; for corner in $(subst $(comma), ,$(CORNER)); do \
+	  $(PYTHON) -m pegarx.datasheet build/signoff/pegarx.sim.if_response --if-response $$corner \
+	    --label "make if-response at $(COMMIT)"; \
 	done
 
 # Datasheet tables and plots from a whole signoff run, named by LABEL

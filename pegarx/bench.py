@@ -15,6 +15,9 @@ from . import spice, wrdata
 DRIVE_DBM = -20
 DRIVE_VDD = 1.89
 
+# IF frequencies of the IF response, with the LO at 60 GHz
+IF_POINTS = (0.5e9, 1e9, 1.5e9)
+
 
 class Run:
     """One corner or sample of a bench, as signoff sets it up."""
@@ -186,6 +189,20 @@ def model(run, options):
         json.dump(curves, handle, indent=1)
 
 
+def if_response(run, options):
+    from . import conversion as bench, trim
+
+    code = trim.search(run).code
+    figure("trim_code", code)
+    gains = {}
+    for f_if in IF_POINTS:
+        result = bench.simulate(run, code, f"if{f_if / 1e9:g}g", f_rf=bench.F_LO + f_if, f_lo=bench.F_LO)
+        gains[f_if] = result["gain_db"]
+        figure(f"gain_if_{f_if / 1e9:g}ghz_db".replace(".", "p"), result["gain_db"])
+    for f_if in IF_POINTS[1:]:
+        figure(f"if_fall_{f_if / 1e9:g}ghz_db".replace(".", "p"), gains[IF_POINTS[0]] - gains[f_if])
+
+
 def op_table(run, options):
     from . import optable, trim
 
@@ -196,7 +213,8 @@ def op_table(run, options):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["conversion", "lna", "psrr", "compression", "trim", "model", "op_table"])
+    parser.add_argument("bench", choices=["conversion", "lna", "psrr", "compression", "trim", "model", "op_table",
+                                           "if_response"])
     parser.add_argument("--step", type=float, default=float(os.environ.get("PEGARX_PSRR_STEP", 0)) or None,
                         help="psrr: largest time step in s (default: the bench's own, or PEGARX_PSRR_STEP)")
     parser.add_argument("--tone", type=float, default=float(os.environ.get("PEGARX_PSRR_TONE", 0.01)),

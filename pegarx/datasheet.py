@@ -110,6 +110,43 @@ def rows_table(run, source):
     return table(["Row", "Limit"] + CORNERS + ["From"], lines)
 
 
+def band_section(run, corners=CORNERS):
+    """Conversion gain over the band, and the largest VCE under drive, at each corner."""
+    rows = []
+    keys = ["gain_57p5ghz_db", "gain_60p5ghz_db", "gain_63p5ghz_db", "gain_band_db", "band_ripple_db"]
+    for corner in corners:
+        band = point(run, "conversion", corner, keys)
+        drive = point(run, "conversion", f"{corner}_vdd_1.89", ["vce_max_drive"])
+        rows.append([corner] + [f"{band[key]:.2f}" for key in keys] + [f"{drive['vce_max_drive']:.3f}"])
+    return ("### Band and drive\n\nConversion gain after trim at RF 57.5, 60.5 and 63.5 GHz, each with the LO "
+            "0.5 GHz below it, at the corner's supply and temperature, on the extracted core. The ripple is the "
+            "greatest of the three gains less the least. The largest VCE under drive is taken over every npn13G2 "
+            "and the whole transient, with −20 dBm available at rf_in at each of the three band points, at 1.89 V "
+            "and the corner's temperature.\n\n" + table(
+                ["Corner", "57.5 GHz (dB)", "60.5 GHz (dB)", "63.5 GHz (dB)", "Least (dB)", "Ripple (dB)",
+                 "Largest VCE at −20 dBm (V)"], rows))
+
+
+def lna_section(run, corners=CORNERS):
+    """LNA figures at each corner."""
+    rows = []
+    keys = ["trim_code", "s21_db", "s21_band_db", "s11_db", "nf_db", "mu_min", "stage_mu_min", "mu_min_lines2x",
+            "stage_mu_min_lines2x", "s22_1ghz", "s22_10ghz", "s22_110ghz"]
+    for corner in corners:
+        found = point(run, "lna", corner, keys)
+        rows.append([corner, f"{found['s21_db']:.2f}", f"{found['s21_band_db']:.2f}", f"{found['s11_db']:.2f}",
+                     f"{found['nf_db']:.2f}", f"{found['mu_min']:.3f}", f"{found['stage_mu_min']:.3f}",
+                     f"{found['mu_min_lines2x']:.3f} / {found['stage_mu_min_lines2x']:.3f}",
+                     f"{found['s22_1ghz']:.3f} / {found['s22_10ghz']:.3f} / {found['s22_110ghz']:.3f}"])
+    return ("### LNA\n\nS21 and noise figure at 60 GHz, and the least S21 and the largest S11 from 57 to 64 GHz, are "
+            "taken at the trimmed code, on the extracted core with its coils and lines as models. mu is the least from "
+            "1 to 110 GHz over all 16 codes, for the whole LNA, for each stage cut at the interstage plane, and with "
+            "every line inductance doubled. |S22| is the largest over the codes. The noise figure is referred to a "
+            "50 Ω source at 290 K.\n\n" + table(
+                ["Corner", "S21 (dB)", "S21 in band (dB)", "S11 (dB)", "NF (dB)", "mu", "stage mu",
+                 "mu / stage mu, lines x2", "abs(S22) at 1 / 10 / 110 GHz"], rows))
+
+
 def generate(run, label):
     report = json.load(open(os.path.join(run, "report.json")))
     extracted, schematic = netlists(run)
@@ -119,7 +156,8 @@ def generate(run, label):
     parts = [f"Figures from {label}. Figures marked \"{source}\" come from transistors, with "
              f"{', '.join(extracted)} extracted from its layout (capacitance only) and {', '.join(schematic)} "
              f"as schematics. Figures marked \"model\" come from pegarx/model.py with its parameters from "
-             f"block runs on the same netlists. signoff/pending lists what is not met."]
+             f"block runs on the same netlists. Every testbench that drives rf_in holds the SoC's RF pad as "
+             f"30 fF from rf_in to gnd. signoff/pending lists what is not met."]
 
     # Every row at every corner
     parts.append("### Every row at every corner\n\nA figure of a mismatch row gives the least and greatest over "
@@ -150,6 +188,8 @@ def generate(run, label):
                           "Gain at code 8 (dB)", "Gain trimmed (dB)", "Supply (mA)", "Largest VCE (V)",
                           "LO at IF (mV peak)", "IF offset (mV)"], rows))
 
+    parts.append(band_section(run))
+
     # Model
     rows = []
     keys = ["trim_code", "gain_error_db", "tran_gain_code0_db", "tran_gain_code8_db", "tran_gain_code15_db",
@@ -173,23 +213,7 @@ def generate(run, label):
                       "Input P1dB (dBm)", "LNA NF (dB)", "Mixer and buffer NF, DSB (dB)", "Receiver NF, DSB (dB)",
                       "Receiver NF, SSB (dB)"], rows))
 
-    # LNA
-    rows = []
-    keys = ["trim_code", "s21_db", "s11_db", "nf_db", "mu_min", "stage_mu_min", "mu_min_lines2x",
-            "stage_mu_min_lines2x", "s22_1ghz", "s22_10ghz", "s22_110ghz"]
-    for corner in CORNERS:
-        found = point(run, "lna", corner, keys)
-        rows.append([corner, f"{found['s21_db']:.2f}", f"{found['s11_db']:.2f}", f"{found['nf_db']:.2f}",
-                     f"{found['mu_min']:.3f}", f"{found['stage_mu_min']:.3f}",
-                     f"{found['mu_min_lines2x']:.3f} / {found['stage_mu_min_lines2x']:.3f}",
-                     f"{found['s22_1ghz']:.3f} / {found['s22_10ghz']:.3f} / {found['s22_110ghz']:.3f}"])
-    parts.append("### LNA\n\nS21 and noise figure at 60 GHz and S11 from 57 to 64 GHz are taken at the trimmed "
-                 "code, on the extracted core with its coils and lines as models. mu is the least from 1 to 110 GHz "
-                 "over all 16 codes, for the whole LNA, for each stage cut at the interstage plane, and with every "
-                 "line inductance doubled. |S22| is the largest over the codes. The noise figure is referred to a "
-                 "50 Ω source at 290 K.\n\n" + table(
-                     ["Corner", "S21 (dB)", "S11 (dB)", "NF (dB)", "mu", "stage mu", "mu / stage mu, lines x2",
-                      "abs(S22) at 1 / 10 / 110 GHz"], rows))
+    parts.append(lna_section(run))
 
     # Supply rejection
     rows = []
@@ -202,8 +226,9 @@ def generate(run, label):
                     + [f"{found[key]:.1f}" for key in keys] + [f"{found['dc_offset_mv']:+.2f}"])
     parts.append("### Supply rejection and IF offset\n\n10 mV tones at 10, 50 and 200 MHz on vcc, LO running, RF "
                  "off, at the trimmed code, which each sample finds for itself. Samples are fixed-seed mismatch "
-                 "draws at tt. The IF offset is the differential DC output over the same window. Figures above "
-                 "about 55 dB lie near the bench's numerical floor (design notes, Benches).\n\n" + table(
+                 "draws at tt. Each tone's amplitude comes from one least-squares fit over 80 ns, 3 ns after the "
+                 "start, and the IF offset is the fit's DC level. Figures above about 55 dB lie near the bench's "
+                 "numerical floor (design notes, Benches).\n\n" + table(
                      ["Corner", "Trim code", "10 MHz (dB)", "50 MHz (dB)", "200 MHz (dB)", "Least (dB)",
                       "IF offset (mV)"], rows))
 
@@ -211,6 +236,7 @@ def generate(run, label):
     parts.append("### Main curves\n\n"
                  "![LNA S-parameters, mu and mu' at each corner](lna.png)\n\n"
                  "![Conversion gain against trim code, model and transistors](gain_code.png)\n\n"
+                 "![Conversion gain after trim against RF frequency, LO 0.5 GHz below](band.png)\n\n"
                  "![Receiver input compression from the model](compression.png)\n\n"
                  "![Supply rejection against tone frequency, corners and samples](psrr.png)\n\n"
                  "![IF output at tt](conversion_tt.png)")
@@ -222,6 +248,11 @@ TRIM_END = "<!-- end trim table -->"
 TRIM_HEADER = ["Corner", "Code", "Interpolated residual (dB)", "Measured residual (dB)", "Stepped",
                "Temperature (°C)", "Supply (V)", "Run"]
 
+IF_BEGIN = "<!-- begin IF response table, written by make if-response -->"
+IF_END = "<!-- end IF response table -->"
+IF_HEADER = ["Corner", "Code", "IF 0.5 GHz (dB)", "IF 1 GHz (dB)", "IF 1.5 GHz (dB)", "Fall at 1.5 GHz (dB)",
+             "Run"]
+
 
 def trim_row(folder, corner, label):
     keys = ["trim_code", "trim_interpolated_db", "trim_residual_db", "trim_stepped", "trim_temp_c", "trim_vdd_v"]
@@ -231,21 +262,35 @@ def trim_row(folder, corner, label):
             f"{found['trim_temp_c']:.1f}", f"{found['trim_vdd_v']:.2f}", label]
 
 
-def write_trim(text, row):
-    """The datasheet with one corner's row of the trim table replaced or added."""
-    if text.count(TRIM_BEGIN) != 1 or text.count(TRIM_END) != 1:
-        raise ReportError("the datasheet has no single trim table")
-    head, rest = text.split(TRIM_BEGIN)
-    body, tail = rest.split(TRIM_END)
+def if_row(folder, corner, label):
+    keys = ["trim_code", "gain_if_0p5ghz_db", "gain_if_1ghz_db", "gain_if_1p5ghz_db", "if_fall_1p5ghz_db"]
+    found = point(folder, "if_response", corner, keys)
+    return [corner, f"{found['trim_code']:.0f}"] + [f"{found[key]:.2f}" for key in keys[1:]] + [label]
+
+
+def write_rows(text, row, begin, end, header):
+    """The datasheet with one corner's row of a written table replaced or added."""
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise ReportError(f"the datasheet has no single table between {begin} and {end}")
+    head, rest = text.split(begin)
+    body, tail = rest.split(end)
     rows = {}
     for line in body.strip().splitlines()[2:]:
         cells = [part.strip() for part in line.strip().strip("|").split("|")]
-        if len(cells) != len(TRIM_HEADER):
-            raise ReportError(f"unread trim table line: {line}")
+        if len(cells) != len(header):
+            raise ReportError(f"unread table line: {line}")
         rows[cells[0]] = cells
     rows[row[0]] = row
     ordered = [rows[name] for name in CORNERS if name in rows] + [rows[name] for name in rows if name not in CORNERS]
-    return f"{head}{TRIM_BEGIN}\n{table(TRIM_HEADER, ordered)}\n{TRIM_END}{tail}"
+    return f"{head}{begin}\n{table(header, ordered)}\n{end}{tail}"
+
+
+def write_trim(text, row):
+    return write_rows(text, row, TRIM_BEGIN, TRIM_END, TRIM_HEADER)
+
+
+def write_if(text, row):
+    return write_rows(text, row, IF_BEGIN, IF_END, IF_HEADER)
 
 
 def main(argv=None):
@@ -254,11 +299,15 @@ def main(argv=None):
     parser.add_argument("--label", required=True, help="the run's name, as the datasheet cites it")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     parser.add_argument("--trim", metavar="CORNER", help="write only this corner's row of the trim table")
+    parser.add_argument("--if-response", metavar="CORNER",
+                        help="write only this corner's row of the IF response table")
     options = parser.parse_args(argv)
     try:
         text = open(options.datasheet).read()
         if options.trim:
             text = write_trim(text, trim_row(options.run, options.trim, options.label))
+        elif options.if_response:
+            text = write_if(text, if_row(options.run, options.if_response, options.label))
         else:
             if text.count(BEGIN) != 1 or text.count(END) != 1:
                 raise ReportError(f"{options.datasheet} has no single generated section")

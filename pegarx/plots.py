@@ -98,6 +98,19 @@ def gain_plot(run, output, label):
            "Lines: model. Dots: transistors. Stars: trimmed code on transistors.", "lower right")
 
 
+def band_plot(run, output, label, corners=CORNERS):
+    ghz = [f_rf / 1e9 for f_rf in conversion.BAND]
+    keys = [f"gain_{value:g}ghz_db".replace(".", "p") for value in ghz]
+    figure, axis = plt.subplots(figsize=(4.5, 3.2))
+    for corner in corners:
+        found = datasheet.point(run, "conversion", corner, keys + ["trim_code"])
+        axis.plot(ghz, [found[key] for key in keys], "o-", color=COLOURS[corner],
+                  label=f"{corner}, code {found['trim_code']:.0f}")
+    axis.axhline(12, color="k", linewidth=0.8)
+    finish(figure, axis, output, label, "RF frequency (GHz), LO 0.5 GHz below", "conversion gain (dB)",
+           "Conversion gain after trim, 30 fF pad at rf_in, limit 12 dB", "lower center")
+
+
 def compression_plot(run, output, label):
     figure, axis = plt.subplots(figsize=(6, 3.8))
     for corner in CORNERS:
@@ -159,8 +172,8 @@ def main(argv=None):
     parser.add_argument("--label", required=True, help="the run's name, printed on each plot")
     parser.add_argument("--out", default="doc")
     options = parser.parse_args(argv)
-    plots = [(lna_plot, "lna.png"), (gain_plot, "gain_code.png"), (compression_plot, "compression.png"),
-             (psrr_plot, "psrr.png"), (waveform_plot, "conversion_tt.png")]
+    plots = [(lna_plot, "lna.png"), (gain_plot, "gain_code.png"), (band_plot, "band.png"),
+             (compression_plot, "compression.png"), (psrr_plot, "psrr.png"), (waveform_plot, "conversion_tt.png")]
     try:
         for plot, name in plots:
             plot(options.run, os.path.join(options.out, name), options.label)

@@ -55,6 +55,15 @@ The production trim sets the LNA current so that conversion gain is near 16 dB. 
 
 Note that the trim range covers the specification's corners and the eight mismatch samples, but not corners where the npn13G2 runs opposite the resistor and capacitor corners: those pin the code at 0 or 15 (design review, crossed corners).
 
+## IF response
+
+The table gives the conversion gain after trim at three IF frequencies, measured with the LO at 60 GHz and the RF at 60.5, 61 and 61.5 GHz, at the corner's supply and temperature, on the extracted core and with the trimmed code. Each 2 ns window holds whole periods of every IF. `make if-response CORNER=name` runs one or more corners and writes their rows below, with the run that made them. The fall is the gain at 0.5 GHz less the gain at 1.5 GHz.
+
+<!-- begin IF response table, written by make if-response -->
+| Corner | Code | IF 0.5 GHz (dB) | IF 1 GHz (dB) | IF 1.5 GHz (dB) | Fall at 1.5 GHz (dB) | Run |
+|---|---|---|---|---|---|---|
+<!-- end IF response table -->
+
 ## Lumped passives
 
 The coils, lines and balun are models (models/passives.sp), not drawn devices.
