@@ -22,8 +22,8 @@ STEP = 0.8e-12
 # The window holds four periods of 50 MHz, 16 of 200 MHz and 4800 of the LO, but only
 # 0.8 of the 10 MHz period, so the tones come from one least-squares fit. The fit also
 # removes a decay with the npn13G2 self-heating time constant, which is what the
-# pre-heated start leaves after its first 3 ns (design notes, Benches).
-SETTLE = 3e-9
+# pre-heated start leaves after its first 5 ns (design notes, Benches).
+SETTLE = 5e-9
 WINDOW = 80e-9
 DRIFT_TAU = thermal.time_constant(4)
 
