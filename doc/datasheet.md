@@ -57,11 +57,15 @@ Note that the trim range covers the specification's corners and the eight mismat
 
 ## IF response
 
-The table gives the conversion gain after trim at three IF frequencies, measured with the LO at 60 GHz and the RF at 60.5, 61 and 61.5 GHz, at the corner's supply and temperature, on the extracted core and with the trimmed code. Each 2 ns window holds whole periods of every IF. `make if-response CORNER=name` runs one or more corners and writes their rows below, with the run that made them. The fall is the gain at 0.5 GHz less the gain at 1.5 GHz.
+The table gives the conversion gain after trim at three IF frequencies, measured with the LO at 60 GHz and the RF at 60.5, 61 and 61.5 GHz, at the corner's supply and temperature, on the extracted core and with the trimmed code. Each 2 ns window holds whole periods of every IF. Note that the RF moves with the IF, so the LNA's own slope from 60.5 to 61.5 GHz is part of each row, and a negative fall means that gain rises with frequency. `make if-response CORNER=name` runs one or more corners and writes their rows below, with the run that made them. The fall is the gain at 0.5 GHz less the gain at 1.5 GHz.
 
 <!-- begin IF response table, written by make if-response -->
 | Corner | Code | IF 0.5 GHz (dB) | IF 1 GHz (dB) | IF 1.5 GHz (dB) | Fall at 1.5 GHz (dB) | Run |
 |---|---|---|---|---|---|---|
+| tt | 6 | 15.84 | 15.93 | 15.71 | 0.14 | make if-response at commit b27798a |
+| slow_cold | 12 | 15.11 | 14.82 | 14.17 | 0.94 | make if-response at commit b27798a |
+| slow_hot | 12 | 15.95 | 15.05 | 13.75 | 2.20 | make if-response at commit b27798a |
+| fast_cold | 8 | 14.13 | 14.71 | 15.14 | -1.01 | make if-response at commit b27798a |
 <!-- end IF response table -->
 
 ## Lumped passives
