@@ -142,11 +142,12 @@ def agrees(whole_uv, fit_uv):
     return abs(20 * math.log10(fit_uv / whole_uv)) <= AGREE_DB or abs(fit_uv - whole_uv) <= AGREE_UV
 
 
-def compare(run, off=None):
+def compare(run, off=None, window=WINDOW):
     """Print the fit against the whole-period figures of one long run, and what a run with
     the tones off holds against the response, by the fit. Returns the count of misses."""
     misses = 0
-    print(f"psrr compare: fit over {WINDOW * 1e9:g} ns from {SETTLE * 1e9:g} ns against whole periods over "
+    largest, least = (0.0, ""), (math.inf, "")
+    print(f"psrr compare: fit over {window * 1e9:g} ns from {SETTLE * 1e9:g} ns against whole periods over "
           f"{WHOLE_WINDOW * 1e9:g} ns from {WHOLE_SETTLE * 1e9:g} ns, in {run}", flush=True)
     print(f"{'point':14} {'tone':>8} {'whole (dB)':>11} {'fit (dB)':>9} {'diff (dB)':>10} {'whole (uV)':>11} "
           f"{'fit (uV)':>9}  offset whole / fit (mV)")
@@ -154,13 +155,16 @@ def compare(run, off=None):
     for name, folder in points(run):
         time, signals = record(folder)
         reference = figures_from(*whole(time, signals, WHOLE_SETTLE), TONE_V)
-        short = figures_from(*fitted(time, signals, SETTLE), TONE_V)
+        short = figures_from(*fitted(time, signals, SETTLE, window), TONE_V)
         responses[name] = short
         for frequency in TONES:
             tag = f"{frequency / 1e6:g}mhz"
             whole_uv, fit_uv = reference[f"if_{tag}_uv"], short[f"if_{tag}_uv"]
             good = agrees(whole_uv, fit_uv)
             misses += not good
+            difference = short[f"psrr_{tag}_db"] - reference[f"psrr_{tag}_db"]
+            if abs(difference) > abs(largest[0]):
+                largest = (difference, f"{name}, {frequency / 1e6:g} MHz")
             print(f"{name:14} {frequency / 1e6:4g} MHz {reference[f'psrr_{tag}_db']:11.2f} "
                   f"{short[f'psrr_{tag}_db']:9.2f} {short[f'psrr_{tag}_db'] - reference[f'psrr_{tag}_db']:+10.2f} "
                   f"{whole_uv:11.2f} {fit_uv:9.2f}  {reference['dc_offset_mv']:+.3f} / {short['dc_offset_mv']:+.3f}"
@@ -171,14 +175,18 @@ def compare(run, off=None):
             if name not in responses:
                 raise wrdata.DataError(f"{name} of {off} has no run with the tones on in {run}")
             time, signals = wrdata.read(os.path.join(folder, "psrr_signals.txt"), SIGNALS)
-            residual = figures_from(*fitted(time, signals, SETTLE), 0)
+            residual = figures_from(*fitted(time, signals, SETTLE, window), 0)
             for frequency in TONES:
                 key = f"if_{frequency / 1e6:g}mhz_uv"
                 below = 20 * math.log10(responses[name][key] / residual[key])
                 misses += below < SETTLED_DB
+                if below < least[0]:
+                    least = (below, f"{name}, {frequency / 1e6:g} MHz")
                 print(f"{name:14} {frequency / 1e6:4g} MHz  response {responses[name][key]:8.3f} uV  "
                       f"tones off {residual[key]:8.3f} uV  {below:6.1f} dB below"
                       + ("" if below >= SETTLED_DB else "  not settled"), flush=True)
+    print(f"psrr compare: largest difference {largest[0]:+.2f} dB ({largest[1]})"
+          + (f", least settling margin {least[0]:.1f} dB ({least[1]})" if off else ""))
     print(f"psrr compare: {misses} figures out of bounds ({AGREE_DB:g} dB or {AGREE_UV:g} uV from the "
           f"whole-period figure, {SETTLED_DB:g} dB below the response with the tones off)")
     return misses
@@ -188,9 +196,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Compare the fit with Fourier terms over whole periods")
     parser.add_argument("run", help="signoff sim folder of the psrr bench with whole periods and the tones on")
     parser.add_argument("--off", help="signoff sim folder of the psrr bench with the tones off")
+    parser.add_argument("--window", type=float, default=WINDOW * 1e9,
+                        help="fit window in ns, to hold other windows against whole periods")
     options = parser.parse_args(argv)
     try:
-        return 1 if compare(options.run, options.off) else 0
+        return 1 if compare(options.run, options.off, options.window * 1e-9) else 0
     except (ValueError, OSError) as error:
         print(f"psrr compare: failed: {error}", file=sys.stderr)
         return 1
