@@ -126,7 +126,7 @@ Each entry is a failure met while building Pegarx, with its cause and the fix th
 
 ## Benches
 
-The runs in this section were made on the circuit of commit 65af9c5 with the bench decks of this section.
+Unless an entry names another commit, the runs in this section were made on the circuit of commit 65af9c5 with the bench decks of this section.
 
 **Gear integration read the gain low.** With `method=gear` and a largest step of 0.4 ps the conversion gain at tt and code 7 read 16.06 dB. The same transient read 16.25 dB with gear at 0.2 ps, 16.27 dB with `method=trap` at 0.4 ps and 16.30 dB with trap at 0.2 ps, because gear damps the 60 GHz resonators of the LNA and the balun. The conversion and trim transients use trap at 0.4 ps, within about 0.04 dB of the finer step. A looser reltol of 1e-3 with larger steps (1 or 2 ps) read 1 to 2 dB low, so the gain transients keep reltol at 1e-4.
 
@@ -136,6 +136,38 @@ The runs in this section were made on the circuit of commit 65af9c5 with the ben
 
 **Supply-rejection step and tolerance.** At tt sample 1, pre-heated and settled for 2 ns, the 100 ns window gave 39.3, 36.5 and 34.9 dB with trap at 0.4 ps and reltol 1e-4 in 520 s of CPU, 39.3, 36.3 and 34.6 dB at 0.8 ps and reltol 1e-3 in 284 s, 39.9, 36.8 and 34.8 dB at 1.0 ps in 182 s, and 40.6, 36.9 and 34.3 dB at 1.2 ps in 166 s. The DC offset moved from -13.4 mV at 0.4 ps to -14.5, -15.5 and -19.1 mV. The bench uses 0.8 ps and reltol 1e-3. Its floor is set by numerical error, not by the circuit: at tt without mismatch the output held about 18 uV at all three tones (a rejection of 54 dB), where the fine step gave a few uV. That floor moves a figure near the 25 dB limit (560 uV) by less than 0.3 dB.
 
-**The pre-heat left a slow tail beside a tiny response.** With the final circuit the supply rejection at tt sample 1 is about 61 dB, a response of 3 to 9 uV, and the IF offset still settled by about 10 uV over the first 30 ns after the pre-heated start. With the window at 2 ns the run with the tones off held 2.8 uV at 10 MHz, only 3 dB below the response. The supply-rejection window now opens 15 ns after the start, where the same check holds 0.21, 0.12 and 0.03 uV at 10, 50 and 200 MHz against 3.47, 8.43 and 6.42 uV with the tones on (`make psrr-residual`). The gain windows stay at 2 ns, because the tail moves the 500 MHz term by far less than 0.01 dB.
+**The pre-heat left a slow tail beside a tiny response.** With the final circuit the supply rejection at tt sample 1 is about 61 dB, a response of 3 to 9 uV, and the IF offset still settled by about 10 uV over the first 30 ns after the pre-heated start. With the window at 2 ns the run with the tones off held 2.8 uV at 10 MHz, only 3 dB below the response. The whole-period window then opened 15 ns after the start, where the same check held 0.21, 0.12 and 0.03 uV at 10, 50 and 200 MHz against 3.47, 8.43 and 6.42 uV with the tones on. The fit below replaced that window. The gain windows stay at 2 ns, because the tail moves the 500 MHz term by far less than 0.01 dB.
 
 **The bias block took most of the CPU.** A 3 ns conversion transient took 12.4 s of CPU, 4.3 s with the bias block replaced by bench sources, and 8.9 s with the DAC's seven offset cells merged into one device and each bit's unit cells into one device of the bit's width. Drawing each LNA stage as Nx 1 instances (24 per stage) raised it to 15.5 s with the lean bias block, so the drawn stages use Nx 8 devices.
+
+**Supply rejection needed a whole 10 MHz period.** The bench took each tone as a Fourier term over whole periods of all three tones, in a 100 ns window that opened 15 ns after the start. On the bench and circuits of commit 7abdcc7 (`signoff sim signoff/pegarx.toml psrr --corner tt --samples 8 -j 2`) a point took 428 to 543 s of CPU, 326 to 418 s of it in that transient and the rest in the trim. The bench now fits an 80 ns window that opens 5 ns after the start. It holds 4 periods of 50 MHz, 16 of 200 MHz and 4800 of the LO but only 0.8 of the 10 MHz period. The IF and vcc records are first averaged over each LO period, which removes the LO and its harmonics. One least-squares fit then gives the DC level, the sine and cosine terms of each tone and a decay with the npn13G2 self-heating time constant (pegarx/tone.py). The averages integrate a cubic spline through the samples, because straight lines between samples 0.2 to 0.8 ps apart leave several uV of a 17 mV LO in each period's mean.
+
+**Short windows read the 10 MHz tone's products.** The fit was evaluated on the waveforms of the whole-period run above, over windows from 5 ns, and held against the whole-period figures and against runs with the tones off (below), by `python3 -m pegarx.psrr RUN --off RUN --window T` at commit a624815. At 20 ns the 10 MHz terms cover a fifth of their period and amplify whatever else the window holds about 30 times more than whole periods would. What else the window holds is the circuit's own response. At sample 5 the IF carries 9.7 and 8.3 uV at 40 and 60 MHz beside 44.0 uV at 50 MHz, and 6.5 and 6.4 uV at 190 and 210 MHz beside 61.8 uV at 200 MHz, which are products of the 10 MHz tone with the others. A window of length T keeps about the fraction sin(πT·10 MHz)/(πT·10 MHz) of each such product in its tone, 0.50 at 60 ns, 0.23 at 80 ns and none at 100 ns. Adding terms for the four largest products (40, 60, 190 and 210 MHz) to the fit put more figures outside the bound on the same waveforms, 22 instead of 17 at 40 ns and 7 instead of 5 at 60 ns, because a window shorter than 100 ns barely separates frequencies 10 MHz apart. With the tones off, the 80 ns window holds 0.003 uV or less at tt, so numerical error does not limit it.
+
+The bound of the comparison is 0.5 dB or 1 uV of IF amplitude, whichever is larger, because figures near 1 uV (80 dB) are not known to 0.5 dB. At tt the whole-period figure at 200 MHz moves by 0.34 dB between straight-line and spline quadrature on the same window, and the 10 MHz response of 0.80 uV reads 0.54 uV over 80 ns. The settling margin is the least, over the nine points and three tones, of the response over what the same window holds with the tones off. Each point adds six figures to the count of those out of bounds, a difference and a margin at each tone.
+
+| Window from 5 ns | Transient | Largest difference from whole periods | Largest at sample 5 | Least settling margin | Figures out of bounds |
+|---|---|---|---|---|---|
+| 20 ns | 25 ns | −43.7 dB (tt, 10 MHz) | 31.5 dB | 0.6 dB | 29 of 54 |
+| 40 ns | 45 ns | −8.1 dB (tt, 10 MHz) | 5.9 dB | 4.8 dB | 19 of 54 |
+| 60 ns | 65 ns | +3.5 dB (sample 1, 10 MHz) | 1.15 dB | 18.8 dB | 6 of 54 |
+| 80 ns | 85 ns | +3.4 dB (tt, 10 MHz) | 0.37 dB | 23.7 dB | none |
+| 100 ns | 105 ns | +1.8 dB (tt, 10 MHz) | 0.30 dB | 28.5 dB | none |
+
+The 80 ns window is the shortest that holds the bound and the 20 dB settling margin. It cuts the transient from 115 to 85 ns, and a point still spends about 110 s in the trim. Products that grow with a redesign will move the short window's figures further from the whole-period ones, so `make psrr-compare` should be run again after a change to the mixer, the buffer or the bias block. It runs the whole-period bench (`make psrr-whole`) and the shortened bench with the tones off (`make psrr-residual`) at tt and eight samples, and prints both comparisons.
+
+**The window opened inside the start.** With the window at 3 ns, tt sample 4 held 0.92 uV at 10 MHz with the tones off against a response of 7.0 uV, only 17.6 dB below it. Its IF stepped by about 34 uV between 3.0 and 3.5 ns after the start, which the decay term cannot follow, and then decayed from 14 uV at 5 ns to 4 uV at 10 ns. The least margin over the nine points was 22.5 dB with the window at 4 ns and 23.7 dB at 5 ns, where it now opens. The runs with the tones off were the whole-period bench with `PEGARX_PSRR_WHOLE=1 PEGARX_PSRR_TONE=0` on the circuits of commit 7abdcc7, whose 115 ns records hold the short window too.
+
+**The shortened bench against the whole-period one.** The table holds the three tones at tt and the eight samples from the whole-period run above, from the fit over 80 ns from 5 ns on the same waveforms, and from the shortened bench itself (`signoff sim signoff/pegarx.toml psrr --corner tt --samples 8 -j 1` at commit 6249e1d, on the circuits of commit 7abdcc7). The bench reads each figure as the fit on the old waveforms did, within 0.001 dB, and every sample trims to the same code. A point takes 324 to 415 s of CPU against 428 to 543 s, and the nine points 3219 s against 4389 s (73 %). The trim takes 69 to 124 s of each point. The shortened bench with the tones off (`PEGARX_PSRR_TONE=0 signoff sim signoff/pegarx.toml psrr --corner tt --samples 8 -j 2` at commit 6249e1d, as `make psrr-residual` runs it) held what the long records held, with the least margin again 23.7 dB at sample 4 and 10 MHz, in 336 to 409 s a point. `python3 -m pegarx.psrr` over that run and the whole-period run finds no figure out of bounds.
+
+| Point | Code | Whole periods (dB) | Fit, same waveforms (dB) | Shortened bench (dB) | IF offset (mV) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 6 | 81.9 / 74.0 / 66.5 | 85.3 / 73.9 / 66.5 | 85.3 / 73.9 / 66.5 | -0.03 / -0.03 | 490 / 415 |
+| sample 1 | 5 | 69.7 / 62.1 / 63.9 | 70.1 / 61.8 / 63.6 | 70.1 / 61.8 / 63.6 | +0.57 / +0.57 | 481 / 340 |
+| sample 2 | 8 | 60.8 / 58.1 / 57.7 | 61.2 / 58.1 / 57.7 | 61.2 / 58.1 / 57.7 | -3.71 / -3.71 | 504 / 372 |
+| sample 3 | 4 | 63.4 / 59.7 / 53.9 | 64.4 / 59.9 / 54.1 | 64.4 / 59.9 / 54.1 | +2.42 / +2.42 | 454 / 324 |
+| sample 4 | 5 | 62.7 / 60.5 / 59.3 | 62.9 / 60.7 / 59.3 | 62.9 / 60.7 / 59.3 | -0.58 / -0.58 | 516 / 372 |
+| sample 5 | 7 | 47.8 / 47.1 / 44.2 | 48.1 / 47.0 / 44.1 | 48.1 / 47.0 / 44.1 | -7.61 / -7.61 | 543 / 363 |
+| sample 6 | 8 | 69.7 / 64.1 / 56.4 | 69.8 / 64.3 / 56.1 | 69.8 / 64.3 / 56.1 | -0.75 / -0.75 | 453 / 346 |
+| sample 7 | 11 | 61.5 / 57.9 / 51.3 | 61.7 / 58.0 / 51.3 | 61.7 / 58.0 / 51.3 | -1.64 / -1.64 | 520 / 339 |
+| sample 8 | 10 | 54.2 / 51.3 / 46.1 | 54.0 / 51.0 / 46.0 | 54.0 / 51.0 / 46.0 | -7.77 / -7.77 | 428 / 347 |
