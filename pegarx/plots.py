@@ -108,7 +108,7 @@ def band_plot(run, output, label, corners=CORNERS):
                   label=f"{corner}, code {found['trim_code']:.0f}")
     axis.axhline(12, color="k", linewidth=0.8)
     finish(figure, axis, output, label, "RF frequency (GHz), LO 0.5 GHz below", "conversion gain (dB)",
-           "Conversion gain after trim, 30 fF pad at rf_in, limit 12 dB", "lower center")
+           "Conversion gain after trim, 30 fF pad at rf_in, limit 12 dB")
 
 
 def compression_plot(run, output, label):
