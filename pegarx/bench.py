@@ -15,6 +15,9 @@ from . import spice, wrdata
 DRIVE_DBM = -20
 DRIVE_VDD = 1.89
 
+# IF frequencies of the IF response, with the LO at 60 GHz
+IF_POINTS = (0.5e9, 1e9, 1.5e9)
+
 
 class Run:
     """One corner or sample of a bench, as signoff sets it up."""
@@ -108,7 +111,7 @@ def psrr(run, options):
     from . import psrr as bench, trim
 
     code = trim.search(run).code
-    figures = bench.measure(run, code, options.step, options.tone, options.reltol, options.settle)
+    figures = bench.measure(run, code, options.step, options.tone, options.reltol, options.settle, options.whole)
     figure("trim_code", code)
     for name, value in figures.items():
         figure(name, value)
@@ -186,6 +189,20 @@ def model(run, options):
         json.dump(curves, handle, indent=1)
 
 
+def if_response(run, options):
+    from . import conversion as bench, trim
+
+    code = trim.search(run).code
+    figure("trim_code", code)
+    gains = {}
+    for f_if in IF_POINTS:
+        result = bench.simulate(run, code, f"if{f_if / 1e9:g}g", f_rf=bench.F_LO + f_if, f_lo=bench.F_LO)
+        gains[f_if] = result["gain_db"]
+        figure(f"gain_if_{f_if / 1e9:g}ghz_db".replace(".", "p"), result["gain_db"])
+    for f_if in IF_POINTS[1:]:
+        figure(f"if_fall_{f_if / 1e9:g}ghz_db".replace(".", "p"), gains[IF_POINTS[0]] - gains[f_if])
+
+
 def op_table(run, options):
     from . import optable, trim
 
@@ -196,13 +213,17 @@ def op_table(run, options):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["conversion", "lna", "psrr", "compression", "trim", "model", "op_table"])
+    parser.add_argument("bench", choices=["conversion", "lna", "psrr", "compression", "trim", "model", "op_table",
+                                           "if_response"])
     parser.add_argument("--step", type=float, default=float(os.environ.get("PEGARX_PSRR_STEP", 0)) or None,
                         help="psrr: largest time step in s (default: the bench's own, or PEGARX_PSRR_STEP)")
     parser.add_argument("--tone", type=float, default=float(os.environ.get("PEGARX_PSRR_TONE", 0.01)),
                         help="psrr: supply tone amplitude in V, 0 for the settling check (or PEGARX_PSRR_TONE)")
     parser.add_argument("--reltol", type=float, default=float(os.environ.get("PEGARX_PSRR_RELTOL", 0)) or None,
                         help="psrr: relative tolerance (default: the deck's own, or PEGARX_PSRR_RELTOL)")
+    parser.add_argument("--whole", action="store_true", default=bool(os.environ.get("PEGARX_PSRR_WHOLE")),
+                        help="psrr: Fourier terms over whole periods of every tone in a 100 ns window, "
+                             "for the comparison with the fit (or PEGARX_PSRR_WHOLE)")
     parser.add_argument("--settle", type=float, default=float(os.environ.get("PEGARX_SETTLE", 0)) or None,
                         help="time before every Fourier window in s (default: the bench's own, or PEGARX_SETTLE)")
     parser.add_argument("--cold", action="store_true", default=bool(os.environ.get("PEGARX_COLD")),
