@@ -19,8 +19,8 @@ RF_OPEN_V = math.sqrt(8 * 50 * 1e-7)
 LO_OPEN_V = math.sqrt(8 * 50 * 1e-3)
 
 # Largest step and settling, from the comparisons in the design notes (Benches)
-STEP = 0.4e-12
-SETTLE = 2e-9
+STEP = 0.5e-12
+SETTLE = 1e-9
 WINDOW = 1 / F_IF
 
 # The first run starts the LO from the operating point and measures how each npn13G2's

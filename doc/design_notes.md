@@ -134,9 +134,21 @@ Unless an entry names another commit, the runs in this section were made on the 
 
 **The pre-heat fit saw the IF tone.** With RF on during the pre-heat run, the 500 MHz product ripples the switch and buffer temperatures, and a fit over one nanosecond (half an IF period) put the two buffer devices 0.27 K apart at tt. The IF offset then read -0.46 mV where a balanced circuit gives 0. The pre-heat run has no RF, and the offset reads -0.05 mV.
 
+**Gain windows from 1 ns, at 0.5 ps.** The band and drive runs and the new circuits made the conversion-type transients most of CI's CPU, so their settling and step were measured again on the circuits of commit d290e3b. One run of 4 ns a step, at tt (code 5) and fast_cold (code 3), gave these gains in windows from 2 and from 1 ns after the pre-heated start:
+
+| Step (ps) | tt, from 2 ns (dB) | tt, from 1 ns (dB) | fast_cold, from 2 ns (dB) | fast_cold, from 1 ns (dB) | Largest VCE, fast_cold, 1.89 V, -20 dBm (V) |
+|---|---|---|---|---|---|
+| 0.2 | 15.959 | 15.957 | 15.409 | 15.404 | 1.4310 |
+| 0.4 | 15.944 | 15.941 | 15.401 | 15.397 | 1.4301 |
+| 0.5 | 15.937 | 15.935 | 15.402 | 15.398 | 1.4295 |
+| 0.6 | 15.932 | 15.930 | 15.400 | 15.396 | 1.4291 |
+| 0.8 | 15.937 | 15.934 | 15.384 | 15.380 | 1.4290 |
+
+The window from 1 ns reads within 0.005 dB of the one from 2 ns, and 0.5 ps within 0.025 dB of 0.2 ps. Above 0.5 ps the run took no less CPU, because ngspice's own step control then rejects steps. The gain transients now open their window 1 ns after the start and take 0.5 ps steps, which cut a 3 ns transient from 22.4 to 19.9 s of CPU beside the 25 % that the shorter settling saves.
+
 **Supply-rejection step and tolerance.** At tt sample 1, pre-heated and settled for 2 ns, the 100 ns window gave 39.3, 36.5 and 34.9 dB with trap at 0.4 ps and reltol 1e-4 in 520 s of CPU, 39.3, 36.3 and 34.6 dB at 0.8 ps and reltol 1e-3 in 284 s, 39.9, 36.8 and 34.8 dB at 1.0 ps in 182 s, and 40.6, 36.9 and 34.3 dB at 1.2 ps in 166 s. The DC offset moved from -13.4 mV at 0.4 ps to -14.5, -15.5 and -19.1 mV. The bench uses 0.8 ps and reltol 1e-3. Its floor is set by numerical error, not by the circuit: at tt without mismatch the output held about 18 uV at all three tones (a rejection of 54 dB), where the fine step gave a few uV. That floor moves a figure near the 25 dB limit (560 uV) by less than 0.3 dB.
 
-**The pre-heat left a slow tail beside a tiny response.** With the final circuit the supply rejection at tt sample 1 is about 61 dB, a response of 3 to 9 uV, and the IF offset still settled by about 10 uV over the first 30 ns after the pre-heated start. With the window at 2 ns the run with the tones off held 2.8 uV at 10 MHz, only 3 dB below the response. The whole-period window then opened 15 ns after the start, where the same check held 0.21, 0.12 and 0.03 uV at 10, 50 and 200 MHz against 3.47, 8.43 and 6.42 uV with the tones on. The fit below replaced that window. The gain windows stay at 2 ns, because the tail moves the 500 MHz term by far less than 0.01 dB.
+**The pre-heat left a slow tail beside a tiny response.** With the final circuit the supply rejection at tt sample 1 is about 61 dB, a response of 3 to 9 uV, and the IF offset still settled by about 10 uV over the first 30 ns after the pre-heated start. With the window at 2 ns the run with the tones off held 2.8 uV at 10 MHz, only 3 dB below the response. The whole-period window then opened 15 ns after the start, where the same check held 0.21, 0.12 and 0.03 uV at 10, 50 and 200 MHz against 3.47, 8.43 and 6.42 uV with the tones on. The fit below replaced that window. The gain windows were left at 2 ns then, because the tail moves the 500 MHz term by far less than 0.01 dB.
 
 **The bias block took most of the CPU.** A 3 ns conversion transient took 12.4 s of CPU, 4.3 s with the bias block replaced by bench sources, and 8.9 s with the DAC's seven offset cells merged into one device and each bit's unit cells into one device of the bit's width. Drawing each LNA stage as Nx 1 instances (24 per stage) raised it to 15.5 s with the lean bias block, so the drawn stages use Nx 8 devices.
 
