@@ -20,7 +20,7 @@ MIXER_CODE = 8
 # several ns as the stages' bias and temperature move, so the window of 60 RF
 # periods opens after 3 ns, where it reads about 0.1 dB low at -19 dBm (design
 # notes, Model).
-LNA_LEVELS_DBM = (-40, -26, -23, -21, -19, -17, -15)
+LNA_LEVELS_DBM = (-40, -23, -21, -19, -17, -15, -13)
 LNA_SETTLE = 3e-9
 LNA_PERIODS = 60
 
