@@ -1,7 +1,12 @@
 """Production trim of the LNA current."""
 
 import collections
+import fcntl
+import hashlib
+import json
 import math
+import os
+import re
 
 from . import spice
 
@@ -56,8 +61,58 @@ def measure(run, code, tag):
 
 
 def search(run):
-    """Production trim: interpolate between two codes, then measure the picked code and
-    step one code when its residual exceeds half a step."""
+    """Production trim, made once for each circuit and process in a sign-off run.
+
+    Every point of the run whose trim would simulate the same decks (the same cells, models
+    and mismatch draws, at 27 C and 1.8 V whatever the point's own temperature and supply)
+    takes the trim that the first of them made. A lock makes the others wait for it.
+    """
+    if run is None:
+        return choose(run)
+    path = shared_path(run)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.exists(path):
+            with open(path) as handle:
+                record = json.load(handle)
+            result = Trim(**record["trim"])
+            print(f"trim: same production trim as {record['point']}, code {result.code}, "
+                  f"interpolated residual {result.interpolated_db:+.2f} dB, measured {result.measured_db:+.2f} dB, "
+                  f"at {result.temp_c:.2f} C and {result.vdd_v:.3f} V", flush=True)
+            return result
+        result = choose(run)
+        with open(path + ".new", "w") as handle:
+            json.dump({"point": os.path.relpath(run.folder, os.path.dirname(os.path.dirname(path))),
+                       "trim": result._asdict()}, handle)
+        os.replace(path + ".new", path)
+    return result
+
+
+def shared_path(run):
+    """Where a run's trim is kept for the other points: beside the run's bench folders,
+    named by a hash of all that the trim's decks and measurement read."""
+    from . import conversion
+
+    digest = hashlib.sha256()
+    with open(run.header) as handle:
+        header = [line for line in handle.read().splitlines()
+                  if not line.startswith("*") and not re.match(r"(?i)\.temp\b|\.param\s+vdd\s*=", line)]
+    digest.update("\n".join(header).encode())
+    digest.update(run.netlist_text().encode())
+    for name in ("benches/" + conversion.TEMPLATE, "pegarx/conversion.py", "pegarx/trim.py", "pegarx/tone.py",
+                 "pegarx/thermal.py", "pegarx/netlist.py", "pegarx/spice.py", "pegarx/wrdata.py",
+                 "models/passives.sp"):
+        with open(os.path.join(spice.ROOT, name), "rb") as handle:
+            digest.update(handle.read())
+    digest.update(repr(sorted(conversion.settings.items())).encode())
+    root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(run.folder))))
+    return os.path.join(root, "trim", digest.hexdigest()[:20] + ".json")
+
+
+def choose(run):
+    """Interpolate between two codes, then measure the picked code and step one code when
+    its residual exceeds half a step."""
     first, second = (measure(run, code, f"trim_code{code}") for code in CODES)
     code, interpolated = pick_code(CODES[0], first["gain_db"], CODES[1], second["gain_db"])
     step = (second["gain_db"] - first["gain_db"]) / (CODES[1] - CODES[0])

@@ -113,3 +113,35 @@ def test_search_keeps_the_picked_code_when_the_step_is_worse(gains):
     assert fake.codes == [4, 12, 8, 7]
     assert (result.code, result.stepped) == (8, False)
     assert result.measured_db == pytest.approx(0.3)
+
+
+class Point:
+    """A bench point's folder, header and netlist, as signoff lays them out."""
+
+    def __init__(self, root, name, header):
+        self.folder = root / "spec" / "conversion" / name
+        self.folder.mkdir(parents=True)
+        self.header = str(self.folder / "header.spice")
+        (self.folder / "header.spice").write_text(header)
+
+    def netlist_text(self):
+        return "* cells\n"
+
+
+HEADER = "* {name}\n.lib models.lib {process}\n.temp {temp}\n.param vdd={vdd}\n"
+
+
+def test_points_at_one_process_share_the_trim(gains, tmp_path):
+    print("slow_cold, slow_hot and slow_cold at 1.89 V trim once, fast_cold again")
+    fake = gains(straight())
+    cold = Point(tmp_path, "slow_cold", HEADER.format(name="slow_cold", process="ss", temp=-20, vdd=1.71))
+    hot = Point(tmp_path, "slow_hot", HEADER.format(name="slow_hot", process="ss", temp=85, vdd=1.71))
+    high = Point(tmp_path, "slow_cold_vdd_1.89", HEADER.format(name="slow_cold", process="ss", temp=-20, vdd=1.89))
+    fast = Point(tmp_path, "fast_cold", HEADER.format(name="fast_cold", process="ff", temp=-20, vdd=1.89))
+    first = trim.search(cold)
+    assert trim.search(hot) == first
+    assert trim.search(high) == first
+    assert fake.codes == [4, 12, 8]
+    trim.search(fast)
+    assert fake.codes == [4, 12, 8, 4, 12, 8]
+    assert trim.shared_path(cold) == trim.shared_path(hot) != trim.shared_path(fast)
