@@ -58,6 +58,18 @@ Each entry is a failure met while building Pegarx, with its cause and the fix th
 
 **Mismatch samples follow the netlist order.** Adding one resistor to the core changed every sample's draws, because the kit draws mismatch in instance order. Samples are comparable only on one netlist.
 
+**The stage-2 tank swung past both VCE limits.** In run e3ffad7 the stage-2 collector was a high-Q tank behind a 14 fF output arm, and with −20 dBm at rf_in and 1.89 V it swung from 0.46 to 3.39 V (slow_cold), so the cascode passed 1.6 V at the top and saturated at the bottom. The output arm is now 38 fF, which with the 140.7 pH load coil puts about 75 to 110 Ω on the collector across the band and the corners, and the LNA gives about 17.5 dB instead of 19.4 to 22.6 dB. The mixer and buffer took the gain back (Mixer, balun and buffer, below).
+
+**A larger supply drop saturated stage 2 at low supply.** A 20 Ω stage-2 supply resistor left the cascode's DC VCE near 1.3 V at 1.89 V. Raising the drop far enough to hold the drive peak under 1.5 V saturated the collector at the bottom of the swing near −15 dBm at 1.71 V. The resistor is 37 Ω (0.2 V at code 8), with 35 Ω in stage 1.
+
+**Stage 2 ran out of current before the mixer did.** At 4.3 mA the stage could not carry the current that the lower load line needs at −15 dBm at slow_cold, so its gain into the mixer fell by more than 1 dB there. The stage runs at 5.6 mA at code 8 (0.35 mA/Nx on the input pair), and the LNA's gain into the mixer now falls 1 dB near −15 dBm.
+
+**The trim lost range with the new gain plan.** With two stage-2 references and 160 Ω, the stage current grew 2.4 times from code 0 to 15 and S21 moved about 4.2 dB at tt. Four Nx 1 references over 320 Ω expand the mirror more, 3.0 times, and give 5.2 dB. The 320 Ω rsil is drawn 0.5 µm wide so that it fits beside the references without a spacing error.
+
+**A higher vcas stressed its own multiplier.** vcas was raised from 1.83 to 1.86 VBE so that the lower devices keep 0.45 V at slow_hot up to code 15. That put the multiplier device near its limit at fast_cold and 1.89 V, so its collector resistor went from 2.4 to 2.8 kΩ, which holds it at 1.40 V.
+
+**rf_in had no DC path and no pad.** The input reached gnd only through the 737 fF input block and the stage-1 bases, and 20 fF of pad took the band-worst S11 at fast_cold from −10.3 to −7.0 dB (design review, SL-5). A 168.8 pH shunt coil on rf_in now resonates the SoC's 30 fF pad and carries a discharge to gnd. The base coil, the input block (700 fF) and the emitter coil were retuned with the pad in every bench.
+
 ## Layout
 
 **Nx 1 arrays were slow and heavy.** The first drawing placed the kit's Nx 1 npn13G2 cell from sg13g2_pr.gds in arrays of 24 a stage. Its extraction held 39 npn13G2 instances, which made every whole-receiver transient about 74 % slower, and 40 to 45 fF on the base and emitter nets. The stages are drawn from the kit's npn13G2 PCell at Nx 5 and Nx 8, which signoff reads as one device of that Nx. The extraction holds 13 instances and 5 to 15 fF on those nets.
@@ -145,6 +157,10 @@ Unless an entry names another commit, the runs in this section were made on the 
 | 0.8 | 15.937 | 15.934 | 15.384 | 15.380 | 1.4290 |
 
 The window from 1 ns reads within 0.005 dB of the one from 2 ns, and 0.5 ps within 0.025 dB of 0.2 ps. Above 0.5 ps the run took no less CPU, because ngspice's own step control then rejects steps. The gain transients now open their window 1 ns after the start and take 0.5 ps steps, which cut a 3 ns transient from 22.4 to 19.9 s of CPU beside the 25 % that the shorter settling saves.
+
+**Band runs start from the 60 GHz LO's temperatures.** The runs at 57.5 and 63.5 GHz take their starting temperatures from the pre-heat with the LO at 60 GHz, so a point needs one pre-heat, not three. At tt and code 5 on the circuits of commit 280d984, a scratch call of `pegarx.conversion.simulate` that pre-heated with each run's own LO (57 and 63 GHz) read 15.7465 and 16.0657 dB, against 15.7448 and 16.0660 dB from the 60 GHz pre-heat, a difference of 0.002 dB at most. The IF offset moved by 2 uV at most.
+
+**The psrr transient's cost is per iteration, not per step.** At tt on the circuits of commit 280d984 the 85 ns transient took 297 s of CPU at 0.8 ps (106,259 time points, 362,281 iterations) and 264 s at 1.0 ps (85,013 points, 316,389 iterations), about 0.8 ms an iteration, two thirds of it in device evaluation. A larger step saves 11 % because each point then needs more Newton iterations, so the bench keeps 0.8 ps. Merging the LNA's eight Nx 1 mirror references into two Nx 4 devices did not move the CPU of a 3 ns conversion transient (18.44 against 18.37 s), so the quiet npn13G2 instances cost little. A profile of a 1 ns run (perf) put 22 % of the CPU in the PSP model's evaluation and 9 % in libm's pow. The receiver holds 35 sg13_hv devices, most of them in the bias block.
 
 **Supply-rejection step and tolerance.** At tt sample 1, pre-heated and settled for 2 ns, the 100 ns window gave 39.3, 36.5 and 34.9 dB with trap at 0.4 ps and reltol 1e-4 in 520 s of CPU, 39.3, 36.3 and 34.6 dB at 0.8 ps and reltol 1e-3 in 284 s, 39.9, 36.8 and 34.8 dB at 1.0 ps in 182 s, and 40.6, 36.9 and 34.3 dB at 1.2 ps in 166 s. The DC offset moved from -13.4 mV at 0.4 ps to -14.5, -15.5 and -19.1 mV. The bench uses 0.8 ps and reltol 1e-3. Its floor is set by numerical error, not by the circuit: at tt without mismatch the output held about 18 uV at all three tones (a rejection of 54 dB), where the fine step gave a few uV. That floor moves a figure near the 25 dB limit (560 uV) by less than 0.3 dB.
 
