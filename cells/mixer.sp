@@ -1,6 +1,7 @@
 * Single-balanced mixer
 
-* coil model of the input match, so the cell carries its own subcircuits
+* coil model of the input match and the tail bleed, so the cell carries its
+* own subcircuits
 .include ../models/passives.sp
 
 .subckt mixer rf lo_p lo_n if_p if_n ib_mix ib_lo vlo vcc gnd
@@ -33,9 +34,9 @@ xcb base gnd cap_cmim w=26u l=26u
 * 400 pH choke, 150 ohm at 60 GHz beside the 17 ohm emitter input
 xlchoke emit choke gnd coil l=400p
 * 26 ohm rsil, 86 mV at 3.3 mA. The mirror puts a nearly fixed voltage over
-* this rsil, so the current falls as the rsil loads rise, and their DC drop
-* stays within 0.35 to 0.46 V over the corners instead of reaching 0.59 V at
-* slow_hot.
+* this rsil, so the current follows 1/rsil like the bleed and the loads'
+* conductance, and the loads' DC drop stays within 0.26 to 0.41 V over the
+* corners with the LO running.
 xredc choke gnd gnd rsil w=4u l=13.6u
 * 1.35 pF keeps the resistor's noise off the emitter
 xcedc choke gnd cap_cmim w=30u l=30u
@@ -53,31 +54,48 @@ xrb ib_mix base gnd rppd w=1u l=1u
 xrbref ib_mix refbase gnd rppd w=1u l=10u
 
 * switching pair
-* Nx 3 at 1.1 mA/Nx in the on device, row nx4_j1.00 is the nearest
+* Nx 3 at about 0.6 mA/Nx in the on device, row nx4_j0.75 is the nearest.
+* Nx 4 loaded the LO tank, took the LO from 0.50 to 0.47 V at slow_cold and
+* raised the noise.
 xq2 if_p lo_p tail gnd npn13G2 Nx=3
 xq3 if_n lo_n tail gnd npn13G2 Nx=3
 
+* tail bleed
+* 830 ohm rsil feeds 1.5 mA of the transconductor's 3.2 mA from vcc (1.1 mA
+* at slow_hot, 2.1 mA at fast_cold), so the switches carry only 1.6 to 2.0 mA.
+* That cuts their noise at the LO crossings and lets the loads rise to
+* 340 ohm at the old drop. The 220 pH coil with 200 fF to gnd lets the tail
+* draw RF current from the bleed where the switch current dips, and recovers
+* the gain that the lower switch current loses to the tail capacitance. The
+* resistor alone at the tail lost 0.6 dB at tt and compressed 0.6 dB at
+* -1 dBm at fast_cold.
+xrbleed vcc bleed gnd rsil w=1u l=120u
+xcbleed bleed gnd cap_cmim w=11.5u l=11.5u
+xlbleed bleed tail gnd coil l=220p
+
 * loads and IF filter
-* 242 ohm rsil, 0.40 V drop at tt. Its +3100 ppm/K lifts the gain 2.8 dB
-* from -20 to 85 C.
-xrlp vcc if_p gnd rsil w=1u l=34u
-xrln vcc if_n gnd rsil w=1u l=34u
-* about 220 fF each, pole near 2.8 GHz
-xcfp if_p gnd cap_cmim w=12u l=12u
-xcfn if_n gnd cap_cmim w=12u l=12u
+* 340 ohm rsil, 0.33 V drop at tt. Its +3100 ppm/K lifts the mixer's gain
+* 2.2 dB from slow_cold to slow_hot.
+xrlp vcc if_p gnd rsil w=1u l=48u
+xrln vcc if_n gnd rsil w=1u l=48u
+* about 150 fF each, pole near 2.5 GHz at tt and 1.9 GHz at slow_hot
+xcfp if_p gnd cap_cmim w=10u l=10u
+xcfn if_n gnd cap_cmim w=10u l=10u
 
 * vlo multiplier
-* Nx 1 at about 48 uA, below the lowest table row, DC only
+* Nx 1 at 53 to 71 uA, below the lowest table row, DC only
 xqlo ib_lo lobase gnd gnd npn13G2 Nx=1
-* 13.5 kohm rsil over 3.8 kohm rhigh and 12.3 kohm rsil, vlo at 1.84 VBE of
-* xqlo. The tail then sits about 0.55 V above gnd, so xq1 keeps 0.48 V of
-* VCE and the switches 0.53 V at slow_cold, while ib_lo stays at 1.45 V.
-xr1 ib_lo lobase gnd rsil w=0.5u l=999u
-xr2 lobase lomid gnd rhigh w=0.5u l=1.08u
-xr2b lomid gnd gnd rsil w=0.5u l=909u
-* 110 ohm and 0.95 pF hold the centre tap at AC ground for the LO common
-* mode and filter the pin above 1.5 GHz
-xrlo ib_lo vlo gnd rsil w=0.5u l=7u
+* 17.5 kohm over 23 kohm, both rsil, hold vlo at 1.76 VBE of xqlo at every
+* temperature. The tail then sits 0.50 to 0.58 V above gnd, xq1 keeps 0.42 V
+* of VCE at slow_hot, and ib_lo stays at 1.47 V or less at 1.89 V. The ratio
+* that rose to 1.88 VBE when hot left the switches 0.08 V less VCE at +2 dBm
+* at slow_hot.
+xr1 ib_lo lobase gnd rsil w=0.5u l=1296u
+xr2 lobase gnd gnd rsil w=0.5u l=1704u
+* 1 kohm and 0.95 pF hold the centre tap at AC ground for the LO common mode
+* and filter the multiplier's noise above 170 MHz. With 110 ohm its noise at
+* the switch bases reached the IF through the bleed's capacitor.
+xrlo ib_lo vlo gnd rsil w=0.5u l=70u
 xclo vlo gnd cap_cmim w=25u l=25u
 
 * estimated wire loads, TopMetal1 at about 0.1 fF/um
@@ -87,6 +105,8 @@ cwmatch match gnd 2f
 cwbase base gnd 1f
 * junction node 20 um
 cwtail tail gnd 2f
+* bleed node 10 um
+cwbleed bleed gnd 1f
 * emitter 20 um
 cwemit emit gnd 2f
 .ends mixer

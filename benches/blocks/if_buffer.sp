@@ -14,11 +14,11 @@ IF buffer gain, drift and compression
 vsup vcc 0 {vdd}
 ibuf vcc ib_buf dc 500u
 
-* drive 500 MHz at the mixer's output level and through its 242 ohm loads
-vin_p drive_p 0 dc {vdd-0.4} sin({vdd-0.4} 10m 500meg)
-vin_n drive_n 0 dc {vdd-0.4} sin({vdd-0.4} -10m 500meg)
-rsrc_p drive_p in_p 242
-rsrc_n drive_n in_n 242
+* drive 500 MHz at the mixer's output level and through its 340 ohm loads
+vin_p drive_p 0 dc {vdd-0.33} sin({vdd-0.33} 10m 500meg)
+vin_n drive_n 0 dc {vdd-0.33} sin({vdd-0.33} -10m 500meg)
+rsrc_p drive_p in_p 340
+rsrc_n drive_n in_n 340
 
 * place the buffer
 xbuf in_p in_n out_p out_n ib_buf vcc 0 if_buffer
@@ -32,7 +32,7 @@ cload_n out_n 0 0.3p
 
 .control
 save in_p in_n out_p out_n ib_buf xbuf.emit_p xbuf.emit_n i(vsup)
-let in_dc = vdd - 0.4
+let in_dc = vdd - 0.33
 
 * measure small-signal gain and operating point at the deck temperature
 echo "small-signal run, 20 mV differential"
