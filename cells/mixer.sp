@@ -83,15 +83,17 @@ xcfp if_p gnd cap_cmim w=10u l=10u
 xcfn if_n gnd cap_cmim w=10u l=10u
 
 * vlo multiplier
-* Nx 1 at 53 to 71 uA, below the lowest table row, DC only
+* Nx 1 at 54 to 73 uA, below the lowest table row, DC only
 xqlo ib_lo lobase gnd gnd npn13G2 Nx=1
-* 17.5 kohm over 23 kohm, both rsil, hold vlo at 1.76 VBE of xqlo at every
-* temperature. The tail then sits 0.50 to 0.58 V above gnd, xq1 keeps 0.42 V
-* of VCE at slow_hot, and ib_lo stays at 1.47 V or less at 1.89 V. The ratio
-* that rose to 1.88 VBE when hot left the switches 0.08 V less VCE at +2 dBm
-* at slow_hot.
-xr1 ib_lo lobase gnd rsil w=0.5u l=1296u
-xr2 lobase gnd gnd rsil w=0.5u l=1704u
+* 16.6 kohm over 23.8 kohm, both rsil, hold vlo at 1.70 VBE of xqlo at
+* every temperature. The tail then sits 0.46 to 0.53 V above gnd, so the
+* switches keep 0.15 V of VCE at +4 dBm at slow_cold against the larger IF
+* swing, and xq1 keeps 0.38 V at slow_hot, where its base-collector junction
+* still conducts nothing. A ratio rising to 1.88 VBE when hot, as the rhigh
+* share gave, left the switches 0.08 V less at slow_hot. ib_lo, the largest
+* VCE of the block, stays at 1.41 V or less at 1.89 V.
+xr1 ib_lo lobase gnd rsil w=0.5u l=1232u
+xr2 lobase gnd gnd rsil w=0.5u l=1766u
 * 1 kohm and 0.95 pF hold the centre tap at AC ground for the LO common mode
 * and filter the multiplier's noise above 170 MHz. With 110 ohm its noise at
 * the switch bases reached the IF through the bleed's capacitor.
