@@ -35,7 +35,7 @@ xcb base gnd cap_cmim w=26u l=26u
 xlchoke emit choke gnd coil l=400p
 * 26 ohm rsil, 86 mV at 3.3 mA. The mirror puts a nearly fixed voltage over
 * this rsil, so the current follows 1/rsil like the bleed and the loads'
-* conductance, and the loads' DC drop stays within 0.26 to 0.41 V over the
+* conductance, and the loads' DC drop stays within 0.24 to 0.40 V over the
 * corners with the LO running.
 xredc choke gnd gnd rsil w=4u l=13.6u
 * 1.35 pF keeps the resistor's noise off the emitter
@@ -54,15 +54,15 @@ xrb ib_mix base gnd rppd w=1u l=1u
 xrbref ib_mix refbase gnd rppd w=1u l=10u
 
 * switching pair
-* Nx 3 at about 0.6 mA/Nx in the on device, row nx4_j0.75 is the nearest.
+* Nx 3 at about 0.55 mA/Nx in the on device, row nx4_j0.75 is the nearest.
 * Nx 4 loaded the LO tank, took the LO from 0.50 to 0.47 V at slow_cold and
 * raised the noise.
 xq2 if_p lo_p tail gnd npn13G2 Nx=3
 xq3 if_n lo_n tail gnd npn13G2 Nx=3
 
 * tail bleed
-* 830 ohm rsil feeds 1.5 mA of the transconductor's 3.2 mA from vcc (1.1 mA
-* at slow_hot, 2.1 mA at fast_cold), so the switches carry only 1.6 to 2.0 mA.
+* 830 ohm rsil feeds 1.6 mA of the transconductor's 3.2 mA from vcc (1.1 mA
+* at slow_hot, 2.2 mA at fast_cold), so the switches carry only 1.6 to 1.9 mA.
 * That cuts their noise at the LO crossings and lets the loads rise to
 * 340 ohm at the old drop. The 220 pH coil with 200 fF to gnd lets the tail
 * draw RF current from the bleed where the switch current dips, and recovers
@@ -74,7 +74,7 @@ xcbleed bleed gnd cap_cmim w=11.5u l=11.5u
 xlbleed bleed tail gnd coil l=220p
 
 * loads and IF filter
-* 340 ohm rsil, 0.33 V drop at tt. Its +3100 ppm/K lifts the mixer's gain
+* 340 ohm rsil, 0.32 V drop at tt. Its +3100 ppm/K lifts the mixer's gain
 * 2.2 dB from slow_cold to slow_hot.
 xrlp vcc if_p gnd rsil w=1u l=48u
 xrln vcc if_n gnd rsil w=1u l=48u
