@@ -7,21 +7,29 @@
 .subckt mixer rf lo_p lo_n if_p if_n ib_mix ib_lo vlo vcc gnd
 
 * input match
-* Series 28 fF and a 260 pH shunt coil step 50 ohm up to the 255 ohm of the
-* degeneration and transconductor. S11 stays below -11 dB from 57 to 64 GHz
-* at every corner.
-xcs rf match cap_cmim w=4.3u l=4.3u
-xlsh match gnd gnd coil l=260p
+* Two sections step 50 ohm up to the 228 ohm of the degeneration and
+* transconductor: series 56 fF, 220 pH shunt, 357 pH series and 6 fF shunt.
+* The smaller step of each section holds |S11| at 0.07 or less from 57 to
+* 64 GHz at every corner, with the LO running or at rest. The LNA's output is
+* reflective, so the mixer's own reflection would move the receiver's gain
+* between corners. The one-section match reached 0.18 at slow_cold.
+* A 211 pH shunt coil gave 0.045, but it raised the LNA's stage-2 cascode to
+* 1.51 V of VCE at fast_cold under -20 dBm at 1.89 V, against 1.49 V here.
+xcs rf mid cap_cmim w=6.06u l=6.06u
+xlsh mid gnd gnd coil l=220p
+xlser mid match gnd coil l=357p
+xcsh match gnd cap_cmim w=1.86u l=1.86u
 
 * degeneration
 * The transconductor is common base, so this resistor sets its input
-* resistance and carries the whole signal current, 4.4 mA peak at +4 dBm.
+* resistance and carries the whole signal current, 4.7 mA peak at +4 dBm.
 * It lets the mixer take +2 to +4 dBm at 1 dB compression with no attenuator
-* ahead of it, for about 1.5 dB of noise. Half is rhigh, whose -2300 ppm/K
-* lifts the gain 0.5 dB from -20 to 85 C. The other half is rppd, because
-* rhigh moves 25 % with process and alone left S11 at -10.7 dB at slow_cold.
+* ahead of it, for about 1.5 dB of noise. Two short rppd are used, because the
+* kit holds rppd's heads fixed over process and here they carry 30 % of the
+* resistance, so it moves only 7 % with the resistor corner. Half rhigh
+* moved it 14 % and spread the gain from ss to ff.
 xrdeg match degen gnd rppd w=2u l=0.61u
-xrdeg2 degen emit gnd rhigh w=10u l=0.79u
+xrdeg2 degen emit gnd rppd w=2u l=0.61u
 
 * transconductor
 * Nx 4 at 0.82 mA/Nx, sizing table tt_27C row nx4_j0.75, peaks near 2 mA/Nx
@@ -75,7 +83,9 @@ xlbleed bleed tail gnd coil l=220p
 
 * loads and IF filter
 * 340 ohm rsil, 0.32 V drop at tt. Its +3100 ppm/K lifts the mixer's gain
-* 2.2 dB from slow_cold to slow_hot.
+* 1.5 dB from slow_cold to slow_hot. Its 14 % rise at res_wcs outweighs the
+* npn13G2 corner, so at 27 C the mixer reads 0.6 dB more at ss than at ff,
+* which the buffer's degeneration gives back.
 xrlp vcc if_p gnd rsil w=1u l=48u
 xrln vcc if_n gnd rsil w=1u l=48u
 * about 150 fF each, pole near 2.5 GHz at tt and 1.9 GHz at slow_hot
@@ -101,7 +111,8 @@ xrlo ib_lo vlo gnd rsil w=0.5u l=70u
 xclo vlo gnd cap_cmim w=25u l=25u
 
 * estimated wire loads, TopMetal1 at about 0.1 fF/um
-* match node 20 um
+* match nodes 20 um each
+cwmid mid gnd 2f
 cwmatch match gnd 2f
 * base 10 um
 cwbase base gnd 1f
