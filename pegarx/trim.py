@@ -10,7 +10,9 @@ import re
 
 from . import spice
 
-TARGET_DB = 16.0
+# Conversion gain at 27 C and 1.8 V. slow_hot shares the ss code and its LNA falls about
+# 2 dB from 27 C, so the target keeps the LNA's least S21 in band above 15 dB there.
+TARGET_DB = 16.5
 CODES = (4, 12)
 TEMP_C = 27.0
 VDD_V = 1.8

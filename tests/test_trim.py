@@ -61,9 +61,11 @@ class Gains:
 
 
 def straight(**measured):
-    """14 dB at code 0 and 0.25 dB a code, with the gains given as code7=16.05 put in."""
-    table = {code: 14.0 + 0.25 * code for code in range(16)}
-    table.update({int(name[4:]): gain for name, gain in measured.items()})
+    """14 dB at code 0 and 0.25 dB a code, with the gains given as code7=16.05 put in, all
+    written for a 16 dB target and moved with the trim's own target."""
+    shift = trim.TARGET_DB - 16.0
+    table = {code: 14.0 + shift + 0.25 * code for code in range(16)}
+    table.update({int(name[4:]): gain + shift for name, gain in measured.items()})
     return table
 
 

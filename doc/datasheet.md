@@ -40,9 +40,9 @@ The mirror references' emitter resistors make the stage currents grow faster tha
 
 ## Trim
 
-The production trim sets the LNA current so that conversion gain is near 16 dB. It measures conversion gain at codes 4 and 12 at the part's process, 27 °C and 1.8 V, interpolates in dB, and picks the code nearest 16 dB within 0 to 15. It then measures the picked code once more. When that measured residual is more than half a step (the interpolated gain per code) from 16 dB, it measures the next code toward the target and keeps whichever of the two lies nearer. The code is held over supply and temperature, so slow_cold and slow_hot share one code. The LNA's gain steps are 0.18 to 0.75 dB a code at 27 °C (LNA runs on the extracted core, on the circuits of run d429eb7), largest at the low codes, which is why the interpolated code can be one off.
+The production trim sets the LNA current so that conversion gain is near 16.5 dB. It measures conversion gain at codes 4 and 12 at the part's process, 27 °C and 1.8 V, interpolates in dB, and picks the code nearest 16.5 dB within 0 to 15. It then measures the picked code once more. When that measured residual is more than half a step (the interpolated gain per code) from 16.5 dB, it measures the next code toward the target and keeps whichever of the two lies nearer. The code is held over supply and temperature, so slow_cold and slow_hot share one code. The LNA's gain steps are 0.18 to 0.75 dB a code at 27 °C (LNA runs on the extracted core, on the circuits of run d429eb7), largest at the low codes, which is why the interpolated code can be one off.
 
-`make trim CORNER=name` runs the trim for one corner and writes its row of the table below, with the run that made it. The residual is the gain at the code less 16 dB.
+`make trim CORNER=name` runs the trim for one corner and writes its row of the table below, with the run that made it. The residual is the gain at the code less 16.5 dB.
 
 <!-- begin trim table, written by make trim -->
 | Corner | Code | Interpolated residual (dB) | Measured residual (dB) | Stepped | Temperature (°C) | Supply (V) | Run |

@@ -116,6 +116,22 @@ Each entry is a failure met while building Pegarx, with its cause and the fix th
 
 **Transconductor VCE 0.42 V at slow_hot and fast_cold.** The rsil-only multiplier starved its device (3 µA at fast_cold) and its ratio did not move with temperature. Larger resistors with an rhigh share in the lower leg raise the ratio from 1.78 to 1.89 between −20 and 85 C.
 
+**A resistor alone at the bled tail lost gain.** Feeding part of the transconductor's current from vcc through an rsil bleed lets the switches carry less and the loads rise to 340 Ω, but the resistor alone at the tail lost 0.6 dB at tt and compressed 0.6 dB at −1 dBm at fast_cold, because the tail capacitance takes the RF current that the switches drop at the LO crossings. A 220 pH coil with 200 fF to gnd now feeds the tail. An rppd bleed, tried later to flatten the load drop at slow_hot, took the switch current there from about 1.7 to 1.4 mA and moved the slow_hot input P1dB from +1.31 to +0.86 dBm, so the bleed stays rsil.
+
+**Nx 4 switches loaded the LO tank.** They took the LO from 0.50 to 0.47 V at slow_cold and raised the noise. The switches are Nx 3.
+
+**A vlo that rose with temperature cost the switches their VCE.** An rhigh share in the vlo multiplier raised its ratio to 1.88 VBE when hot and left the switches 0.08 V less VCE at slow_hot under the larger IF swing. The multiplier is all rsil and holds 1.70 VBE at every temperature.
+
+**rhigh degeneration in the buffer broke the trim.** With four fifths of the buffer's degeneration in rhigh, which moves 25 % with the resistor corner, the mixer and buffer moved about 1.9 dB from ss to ff at 27 C and the LNA another 0.9 dB. Joined with the new LNA, the receiver read 13.09, 15.52 and 17.09 dB at code 4 (ss, tt, ff, 27 C, 1.8 V), so ss pinned at code 15 and ff trimmed to code 2. The degeneration is now 90 Ω of rppd at the least length, whose fixed heads carry about a third of the resistance, and the mixer's input resistance is two short rppd resistors. The buffer now reads 0.58 dB less at ss than at ff, which cancels the 0.56 dB that the mixer's rsil loads read more, and the receiver reads 14.87, 15.63 and 15.52 dB at code 4.
+
+**The LNA's reflective output turned the mixer's match into gain spread.** The new LNA is not matched to 50 Ω at its output (|S22| about 0.61 to 0.68 in band), so a mixer input reflection of 0.07 to 0.18 with a phase that moved by more than 100 degrees between corners moved the conversion gain by up to about ±1 dB. The match is now two sections (56 fF series, 220 pH shunt, 357 pH series, 6 fF shunt), and the reflection with the LO running is at most 0.068 from 57.5 to 63.5 GHz at every corner.
+
+**The mixer's shunt coil also sets the LNA's drive VCE.** A 211 pH shunt coil took the reflection from 0.065 to 0.045, but the LNA's stage-2 cascode then reached 1.509 V at fast_cold, 1.89 V and −20 dBm. That VCE follows the mixer's input impedance (1.53, 1.49 and 1.46 V for 200, 225 and 240 pH), so the coil stays at 220 pH (1.493 V).
+
+**More transconductor current did not move compression.** 15 % more current with a larger bleed raised the slow_hot input P1dB by exactly the 0.22 dB of gain it lost, so the output 1 dB point stayed. Headroom sets it: at +2 dBm the switches reach 0.18 V of VCE and the buffer's tail 0.20 V of VDS against 0.22 V of VDS(sat). A 1440 µm pMOS source ran in triode and lost 0.4 dB, a 1000 µm tail cut the temperature rise by 0.12 dB, and rppd loads cost 0.55 dB of the rise, so none was kept.
+
+**One tail device a half doubles its noise.** The first pass split each buffer tail half into four 180 µm devices, because the kit's gate resistance does not fall with the finger count (ng = 144 was worse than ng = 72). Every sg13_hv instance costs a receiver transient about as much as an npn13G2, so each half is again one 720 µm device. Its noise is 19 % of the IF-side noise at slow_cold, and the mixer and buffer stay at 17.45 dB double sideband or less.
+
 ## Trim
 
 **The trim range does not cover the process spread.** At 27 C and 1.8 V the conversion gain at one code is 3.2 dB below typical at ss and 2.4 dB above it at ff, nearly all from the npn13G2 corner (hbt wcs and bcs move the LNA by −3.1 and +3.2 dB, rsil and cap_cmim by 0.35 dB). The 16 dB target is not reached at ss even at code 15 (14.2 dB), and ff reaches 15.9 dB at code 0. A quadratic fit of gain against stage current (rms error 0.01 dB over two designs) puts the ss maximum near 15.6 dB at about twice the present top current, so no DAC law alone can trim ss to 16 dB. A stronger expansion in the mirror reference (emitter drop doubled, DAC range widened) was tried and rejected, because its first code steps grew to 0.78 dB against the 0.6 dB budget while ss still topped out at 14.8 dB. The range needed more chain gain or less npn13G2 corner sensitivity, which the retuned LNA gave (below).
@@ -123,6 +139,10 @@ Each entry is a failure met while building Pegarx, with its cause and the fix th
 **The corners' gain peaks, not the DAC, set the range.** Once every process peaked near 60.5 GHz (LNA, above), the spread at one code fell to about 2.5 dB of conversion gain, and the DAC from 0.57 to 1 of full scale with the mirror expansion covers it. A target of 15 dB left two of the eight tt samples at code 0, because a sample's LNA gain moves by up to 1.3 dB. The target is 16 dB, which puts the corners at codes 6 to 11 and the samples at 3 to 9.
 
 **Crossed corners pin the trim.** With the npn13G2 slow against fast resistors and capacitors (85 C, 1.71 V) the trim reaches code 15 with a residual of -1.27 dB, and with the reverse (-20 C, 1.89 V) code 0 with +2.75 dB (`make crossed`). The networks balance the locked corners, where the npn13G2 and the capacitors move together, and detuning by the capacitor corner alone moves the LNA by more than the 4-bit current range covers. Every row still holds there, and the trim range is listed as open at those corners.
+
+**slow_hot fell below 15 dB of LNA S21 at the band edge.** With the balanced mixer and buffer the receiver drifts only -0.36 dB from slow_cold to slow_hot at one code, so with a 16 dB target both slow corners trimmed to code 7, where the LNA's own fall of about 2 dB from 27 to 85 C left its least S21 from 57 to 64 GHz at 14.87 dB at slow_hot (signoff run of commit d951aa6, stopped after the lna bench). The LNA reads 15.50 dB there at code 9 and 15.76 dB at code 10, so the target is now 16.5 dB, which puts ss at code 10 and tt and ff at code 7 from the trim runs of the same commit (14.87 and 17.04 dB at codes 4 and 12 for ss, 15.63 and 17.98 dB for tt, 15.52 and 18.20 dB for ff).
+
+**The trim is made once for each circuit and process.** Every bench point used to run its own trim, so one signoff run made 28 of them (eight conversion points, four lna, four model and twelve psrr points), although slow_cold and slow_hot, a corner at 1.89 V and the same corner in another bench all trim the same decks at 27 C and 1.8 V. The trim of a point is now kept beside the run's bench folders under a hash of everything its decks and measurement read, and every later point with the same hash waits for it and takes its code (pegarx/trim.py). A run then makes eleven trims, one each for ss, tt and ff and one for each mismatch sample.
 
 ## Model
 
