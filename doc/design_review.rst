@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work, and each fault found (DR-1 to DR-10) was fixed in the plan. A second reading of the plan added SR-1, and the first sign-off run added R-1. The review of the first landing found LR-1 to LR-6, and the crossed corners were run once outside CI. The table gives, for each case, the fix, the test or run that covers it, what that run showed, and what is still open.
+The plan was reviewed before design work, and each fault found (DR-1 to DR-10) was fixed in the plan. A second reading of the plan added SR-1, and the first sign-off run added R-1. The review of the first landing found LR-1 to LR-6, and the crossed corners were run once outside CI. The review of the second and third landings found SL-1 to SL-7, which have their own table below. The table gives, for each case, the fix, the test or run that covers it, what that run showed, and what is still open.
 
-"Run e3ffad7" is the signoff run of commit e3ffad7 (``make signoff``, which runs ``signoff run`` on signoff/pegarx.toml and signoff/lna_core.toml), and "run d429eb7" the one of commit d429eb7, whose circuits e3ffad7 keeps. The commits between them added the model bench and the trim's verify step, which moved the trimmed codes at tt and fast_cold. The per-corner figures of run e3ffad7 are in the datasheet. Every transient and every LNA row uses lna_core as extracted from its layout (capacitance only) with the schematic mixer, IF buffer and bias block, although signoff labels the pegarx rows "on the schematic" because their benches hold schematic cells. The other runs named below were made with the ``make`` targets on the same circuits.
+"Run e3ffad7" is the signoff run of commit e3ffad7 (``make signoff``, which runs ``signoff run`` on signoff/pegarx.toml and signoff/lna_core.toml), and "run d429eb7" the one of commit d429eb7, whose circuits e3ffad7 keeps. The commits between them added the model bench and the trim's verify step, which moved the trimmed codes at tt and fast_cold. The first table keeps the figures of the runs it names, which are older circuits. The datasheet holds the per-corner figures of run bc67ac0, on the circuits of the SL section below. Every transient and every LNA row uses lna_core as extracted from its layout (capacitance only) with the schematic mixer, IF buffer and bias block, although signoff labels the pegarx rows "on the schematic" because their benches hold schematic cells. The other runs named below were made with the ``make`` targets on the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -130,6 +130,103 @@ The plan was reviewed before design work, and each fault found (DR-1 to DR-10) w
      - ``make crossed`` on the circuits of run d429eb7
      - Every LNA row holds at the three crossed corners (mu at least 1.306, stage mu with lines doubled at least 1.021, S21 at least 17.44 dB, noise figure at most 4.57 dB), supply rejection and conversion gain hold (gain 14.70 to 17.49 dB). The largest VCE is 1.575 V with hbt bcs and res and cap wcs. Open: the trim pins at code 15 with hbt wcs against res and cap bcs (residual -1.27 dB) and at code 0 with the reverse (+2.75 dB), listed in signoff/pending.
 
+Drive, band and pad (SL-1 to SL-7)
+----------------------------------
+
+The review of the second and third landings found that the rows passed under narrower conditions than the receiver sees: one RF frequency, one small input and no pad. "Run bc67ac0" is the signoff run of commit bc67ac0 (``make signoff``), on the circuits that this section describes. Every bench that drives rf_in holds the SoC's 30 fF RF pad from rf_in to gnd. SL-1, SL-2 and SL-6 concern the drawn core and its stability sweep, and are open until the next piece of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 20 20 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result and what is open
+   * - SL-1
+     - Each cascode collector leaves its bar through one Metal1 strip far narrower than the kit's current density allows at the stage current, and the junction straps and pad stacks are over too.
+     - high
+     - Not built yet.
+     - None yet. signoff checks no current density.
+     - Open, listed in signoff/pending (drawn_core_current_density).
+   * - SL-2
+     - The bypass, decoupling and damping returns reach an ideal gnd through short lines, and no drawn ground plane joins them, so the shared return paths are in no model.
+     - high
+     - Not built yet.
+     - None yet.
+     - Open, listed in signoff/pending (drawn_core_ground).
+   * - SL-3
+     - Under drive the stage-2 cascode broke the VCE limit (2.80 and 3.29 V at -20 dBm, slow_cold and fast_cold, 1.89 V) and saturated at the bottom of its swing, which also set the input P1dB.
+     - high
+     - Gain moved from the LNA to the mixer and buffer. The stage-2 collector sees about 75 to 110 Ω across the band (38 fF output arm, 140.7 pH load coil), its supply resistor drops 0.2 V, and it runs at 5.6 mA at code 8. The mixer's bled tail and 340 Ω loads and the buffer's pMOS load sources give about 4 dB more gain and output.
+     - project row vce_max_drive (conversion bench at 1.89 V with -20 dBm at rf_in at 57.5, 60.5 and 63.5 GHz, largest VCE of every npn13G2 over each whole transient), run bc67ac0; model row input_p1db; ``make compression CORNER=tt,slow_cold``
+     - Largest VCE under drive 1.431 (tt), 1.458 (slow_cold), 1.335 (slow_hot) and 1.508 V (fast_cold), each at the LNA's xq4 and 57.5 GHz. Input P1dB from the model -17.74 (tt, code 6), -18.41 (slow_cold, code 9), -17.59 (slow_hot) and -15.84 dBm (fast_cold, code 6), against the -20 dBm stretch limit and the -18 dBm aim, which slow_cold misses by 0.41 dB. On transistors (``make compression CORNER=tt,slow_cold`` at commit bc67ac0) the receiver gives -17.81 dBm at tt and -18.54 dBm at slow_cold, within 0.13 dB of the model. Nothing open.
+   * - SL-4
+     - Across the band the conversion gain fell to 11.66 dB at 58 GHz at fast_cold, and the LNA's tilt reversed between the fast and slow corners.
+     - high
+     - Lower-Q LNA networks centred for every process, and a two-section mixer input match whose reflection with the LO running stays at 0.068 or less, because the new LNA's output is not matched to 50 Ω. The trim target is 16.5 dB, so that slow_hot, which shares the ss code, keeps its LNA above 15 dB across the band.
+     - project rows conversion_gain_band (after trim at 57.5, 60.5 and 63.5 GHz, LO 0.5 GHz below) and lna_s21_band (least S21 from 57 to 64 GHz at the trimmed code), stretch row band_ripple, run bc67ac0
+     - Least gain in band 15.79 (tt), 15.68 (slow_cold), 15.56 (slow_hot) and 15.53 dB (fast_cold), ripple 1.03, 0.55, 0.46 and 0.87 dB against the 2 dB aim. Least LNA S21 from 57 to 64 GHz 16.36, 17.48, 15.50 and 17.61 dB. slow_hot has 0.5 dB of margin. Nothing open.
+   * - SL-5
+     - rf_in had no pad and no ESD path, and a pad of 20 fF took the band-worst S11 at fast_cold to -7.0 dB.
+     - medium
+     - 30 fF from rf_in to gnd in every bench that drives rf_in. A 168.8 pH shunt coil inside the input match resonates the pad and returns rf_in to gnd, so a discharge never crosses the input block into the stage-1 bases. The input match was retuned with the pad in place.
+     - lna bench at four corners, run bc67ac0 (rows input_s11, lna_nf, lna_mu and the project's mu rows)
+     - S11 from 57 to 64 GHz at most -11.20 dB (fast_cold), noise figure at most 4.94 dB (slow_hot), mu at least 1.409 at every code, 1.374 with every line doubled, each stage's mu at least 1.054 and 1.043 with every line doubled (fast_cold). Nothing open.
+   * - SL-6
+     - Stage-1 mu at fast_cold was still falling at 110 GHz, where the sweep stops.
+     - medium
+     - Not built yet. The project rows keep 1 to 110 GHz.
+     - A scratch sweep to 200 GHz on the circuits of commit 68ad06d (not a bench)
+     - Each stage's mu at fast_cold read 1.036 to 200 GHz, 1.030 with every line doubled. Open, listed in signoff/pending (stage_mu_to_200ghz).
+   * - SL-7
+     - CI's CPU is not stable across this project's machines, and the supply-rejection window was 47 of the 99.5 CPU minutes.
+     - high
+     - The supply-rejection bench fits its three tones over 80 ns instead of whole periods over 100 ns (design notes, Benches), the gain transients open their window 1 ns after the start at 0.5 ps, the production trim runs once for each circuit and process in a signoff run, the buffer's tails are one device a half, and the planted mixer fault is judged at tt alone.
+     - CPU of run bc67ac0 and of ``bash .ci/run`` in a fresh clone (table below)
+     - Open. Run bc67ac0 took 133.3 CPU minutes and 23 min 34 s on 8 cores, against 90 CPU minutes and 25 minutes. The supply-rejection bench took 74.5 of them. Each of its twelve points holds an 85 ns transient at 0.8 ps (280 to 383 s of CPU), which costs about 0.8 ms an iteration at three to four iterations a time point, and neither a larger step (11 % less at 1.0 ps) nor fewer quiet npn13G2 instances moves that much (design notes, Benches). Meeting the budget needs a shorter supply-rejection transient than the comparison supports or fewer PSP devices evaluated at every iteration. Listed in signoff/pending (ci_budget).
+
+CPU time for SL-7
+-----------------
+
+CPU time of run bc67ac0 on an 8-core machine of this project, from ``bench_cpu_s`` of each point (the CPU of every ngspice run of that point) and from ``time`` around ``make signoff``. Run bc67ac0 judged the planted mixer fault at tt alone, which took 114 s. The fault is now judged by the band row at four corners, whose CPU the CI line holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Points
+     - CPU each (s)
+     - CPU in all (min)
+   * - conversion bench
+     - 8
+     - 88 to 254
+     - 20.3
+   * - lna bench
+     - 4
+     - 29 to 103
+     - 5.5
+   * - psrr bench
+     - 12
+     - 313 to 467
+     - 74.5
+   * - model bench
+     - 4
+     - 325 to 531
+     - 28.6
+   * - ``make signoff`` (layout and both configurations)
+     -
+     -
+     - 133.3 (23 min 34 s on 8 cores)
+   * - whole ``bash .ci/run`` in a fresh clone with an empty HOME
+     -
+     -
+     - not measured on this commit yet
+
+The conversion points that took another point's trim took 87 to 168 s, and the three that made one 196 to 254 s. fast_cold runs twice, once as its own corner and once for the rows at 1.89 V, because its own supply is 1.89 V. A run makes eleven trims: one for each of ss, tt and ff and one for each mismatch sample.
+
 CPU time for LR-6
 -----------------
 
@@ -220,7 +317,7 @@ The lna bench of run d429eb7 simulates the extracted core. The same bench run wi
 Operating points for DR-5
 -------------------------
 
-``make op-table`` on the circuits of run d429eb7, at the trimmed code (7 at fast_cold, 11 at slow_cold), LO and RF at rest, with lna_core extracted. fast_cold runs at 1.89 V and slow_cold at 1.71 V. The extraction renames the parallel stage devices and references, which are named here by their place.
+``make op-table`` on the circuits of run d429eb7, at the trimmed code (7 at fast_cold, 11 at slow_cold), LO and RF at rest, with lna_core extracted. fast_cold runs at 1.89 V and slow_cold at 1.71 V. The extraction renames the parallel stage devices and references, which are named here by their place. The mixer, buffer and LNA stage 2 have changed since. The largest VCE of the current circuits, with and without drive, is in the SL-3 row and in the datasheet.
 
 .. list-table::
    :header-rows: 1

@@ -18,36 +18,40 @@ The design contains no logic, because the trim code is static and its four pins 
 
 ## Results
 
-Every figure below comes from run e3ffad7, the signoff run of commit e3ffad7 (`make signoff`: `signoff run` on signoff/pegarx.toml and signoff/lna_core.toml, four corners and eight mismatch samples). The LNA core is drawn, and every LNA row and every transient simulates its extraction (capacitance only) with the schematic mixer, IF buffer and bias block ("extracted core" below). signoff labels the receiver's rows "on the schematic", because their benches also hold those schematic cells. Model rows come from pegarx/model.py, whose parameters come from block runs on the same netlists at each corner. The datasheet (doc/datasheet.md) has the figures of every corner.
+Every figure below comes from run bc67ac0, the signoff run of commit bc67ac0 (`make signoff`: `signoff run` on signoff/pegarx.toml and signoff/lna_core.toml, four corners and eight mismatch samples). Every bench that drives rf_in holds the SoC's RF pad, 30 fF from rf_in to gnd. The LNA core is drawn, and every LNA row and every transient simulates its extraction (capacitance only) with the schematic mixer, IF buffer and bias block ("extracted core" below). signoff labels the receiver's rows "on the schematic", because their benches also hold those schematic cells. Model rows come from pegarx/model.py, whose parameters come from block runs on the same netlists at each corner. The datasheet (doc/datasheet.md) has the figures of every corner.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| conversion gain after trim | at least 12 dB | 14.37 dB | fast_cold | extracted core | met |
-| conversion gain at tt | at least 12 dB | 15.94 dB | tt | extracted core | met |
-| gain spread after trim | at most 3 dB | 1.69 dB | four corners | extracted core | met |
-| gain spread before trim | printed | 2.52 dB | four corners | extracted core | |
-| supply current | at most 30 mA | 22.1 mA | tt | extracted core | met |
-| largest VCE at 1.89 V | at most 1.6 V | 1.474 V | slow_cold | extracted core | met |
-| LNA S21 at 60 GHz | at least 15 dB | 19.38 dB | slow_hot | extracted core | met |
-| LNA noise figure | at most 6 dB | 4.62 dB | slow_hot | extracted core | met |
-| LNA mu, 1 to 110 GHz, every code | at least 1.05 | 1.301 | fast_cold | extracted core | met |
-| input S11, 57 to 64 GHz | at most −7 dB | −10.29 dB | fast_cold | extracted core | met |
-| supply rejection | at least 25 dB | 44.10 dB | fast_cold | extracted core | met |
-| supply rejection with mismatch | at least 25 dB | 44.23 dB | tt sample 5 | extracted core | met |
-| model agreement on conversion gain, codes 0, 8 and 15 | at most 1 dB | 0.094 dB | fast_cold | model against extracted core | met |
-| input P1dB (stretch) | at least −20 dBm | −25.0 dBm | slow_cold | model | missed, gates nothing |
-| receiver noise figure, double sideband (stretch, estimate) | at most 9 dB | 5.70 dB | slow_hot | model | met |
-| trim code within 1 to 14 (project row) | 1 to 14 | 5 to 11 | four corners | extracted core | met |
-| each LNA stage's own mu (project row) | at least 1 | 1.039 | fast_cold | extracted core | met |
-| LNA mu, every line doubled (project row) | at least 1.05 | 1.285 | fast_cold | extracted core | met |
-| each stage's mu, every line doubled (project row) | at least 1 | 1.029 | fast_cold | extracted core | met |
-| LNA mu of the drawn core at mid-scale bias (lna_core's row) | at least 1.05 | 1.301 | fast_cold | extracted | met |
+| conversion gain after trim, 60.5 GHz | at least 12 dB | 15.93 dB | fast_cold | extracted core | met |
+| conversion gain at tt | at least 12 dB | 16.43 dB | tt | extracted core | met |
+| conversion gain after trim at 57.5, 60.5 and 63.5 GHz (project row) | at least 12 dB | 15.53 dB | fast_cold | extracted core | met |
+| gain ripple over those three points (project row, stretch) | at most 2 dB | 1.03 dB | tt | extracted core | met |
+| gain spread after trim | at most 3 dB | 0.51 dB | four corners | extracted core | met |
+| gain spread before trim | printed | 1.34 dB | four corners | extracted core | |
+| supply current | at most 30 mA | 26.4 mA | tt | extracted core | met |
+| largest VCE at 1.89 V, −40 dBm | at most 1.6 V | 1.412 V | slow_cold | extracted core | met |
+| largest VCE at 1.89 V, −20 dBm at 57.5, 60.5 and 63.5 GHz (project row) | at most 1.6 V | 1.508 V | fast_cold | extracted core | met |
+| LNA S21 at 60 GHz | at least 15 dB | 15.99 dB | slow_hot | extracted core | met |
+| LNA S21, least from 57 to 64 GHz (project row) | at least 15 dB | 15.50 dB | slow_hot | extracted core | met |
+| LNA noise figure | at most 6 dB | 4.94 dB | slow_hot | extracted core | met |
+| LNA mu, 1 to 110 GHz, every code | at least 1.05 | 1.409 | fast_cold | extracted core | met |
+| input S11, 57 to 64 GHz | at most −7 dB | −11.20 dB | fast_cold | extracted core | met |
+| supply rejection | at least 25 dB | 75.2 dB | slow_cold | extracted core | met |
+| supply rejection with mismatch | at least 25 dB | 38.2 dB | tt sample 4 | extracted core | met |
+| model agreement on conversion gain, codes 0, 8 and 15 | at most 1 dB | 0.048 dB | tt | model against extracted core | met |
+| input P1dB (stretch) | at least −20 dBm | −18.4 dBm | slow_cold | model | met |
+| receiver noise figure, double sideband (stretch, estimate) | at most 9 dB | 6.02 dB | slow_hot | model | met |
+| trim code within 1 to 14 (project row) | 1 to 14 | 6 to 9 | four corners | extracted core | met |
+| each LNA stage's own mu (project row) | at least 1 | 1.054 | fast_cold | extracted core | met |
+| LNA mu, every line doubled (project row) | at least 1.05 | 1.374 | slow_cold | extracted core | met |
+| each stage's mu, every line doubled (project row) | at least 1 | 1.043 | fast_cold | extracted core | met |
+| LNA mu of the drawn core at mid-scale bias (lna_core's row) | at least 1.05 | 1.423 | fast_cold | extracted | met |
 
-The receiver noise figure is an estimate, because ngspice has no periodic noise analysis. Its single-sideband value, printed beside it, is 8.71 dB at slow_hot.
+The receiver noise figure is an estimate, because ngspice has no periodic noise analysis. Its single-sideband value, printed beside it, is 9.00 dB at slow_hot.
 
-lna_core passes the kit's DRC with no error and matches its schematic in LVS. The three planted faults (a missing via in the layout, a bypassed output damping network in the LNA, and a mixer input coil entered as 26 pH instead of 260 pH) are each caught. Both configurations end in SIGNOFF PASS. The input P1dB is a stretch row, which signoff prints and which gates nothing. It is missed at three corners and stands in signoff/pending with the trim's crossed corners, and `signoff run` prints that list.
+lna_core passes the kit's DRC with no error and matches its schematic in LVS. Two planted faults (a missing via in the layout and a bypassed output damping network in the LNA) are caught in run bc67ac0. The third, a mixer input coil entered as 22 pH instead of 220 pH, was judged there by the typical corner's gain row, which the trim hid (12.12 dB at code 15), so it is now judged by the band row, where the patched circuit reads 5.0 to 10.0 dB at the four corners (design notes, Mixer, balun and buffer). The input P1dB and the band ripple are stretch rows, which signoff prints and which gate nothing. Items that are not built yet (the drawn core's current density and ground, each stage's mu to 200 GHz) and the trim at the crossed corners stand in signoff/pending, and `signoff run` prints that list.
 
-Figures that no row holds, from runs on the same circuits: on transistors the receiver's input P1dB is −21.4 dBm at tt and −24.8 dBm at slow_cold (`make compression CORNER=tt,slow_cold` on the circuits of commit da6c042, which e3ffad7 keeps), against −22.1 and −25.0 dBm from the model. At the crossed corners (`make crossed`, on the circuits of run d429eb7, which e3ffad7 keeps) every row holds except the trim range, which pins at code 15 and 0 where the npn13G2 corner runs opposite the resistor and capacitor corners.
+Figures that no row holds, from runs on the same circuits: on transistors the receiver's input P1dB is −17.8 dBm at tt and −18.5 dBm at slow_cold (`make compression CORNER=tt,slow_cold` at commit bc67ac0), against −17.7 and −18.4 dBm from the model. The IF response after trim, at 1 and 1.5 GHz against 500 MHz, is in the datasheet (`make if-response`). At the crossed corners (`make crossed` at commit bc67ac0) the trim pins at code 15 and 0 where the npn13G2 corner runs opposite the resistor and capacitor corners, and the LNA's least S21 in band falls to 14.54 dB at 85 C with hbt wcs against res and cap bcs (signoff/pending), while the conversion gain stays at 13.35 dB or more across the band.
 
 ## Tools
 

@@ -132,6 +132,8 @@ Each entry is a failure met while building Pegarx, with its cause and the fix th
 
 **One tail device a half doubles its noise.** The first pass split each buffer tail half into four 180 µm devices, because the kit's gate resistance does not fall with the finger count (ng = 144 was worse than ng = 72). Every sg13_hv instance costs a receiver transient about as much as an npn13G2, so each half is again one 720 µm device. Its noise is 19 % of the IF-side noise at slow_cold, and the mixer and buffer stay at 17.45 dB double sideband or less.
 
+**The trim hid the planted mixer fault at 60.5 GHz.** With the mixer's shunt coil entered as 22 pH, the trim ran tt to code 15 and the receiver still read 12.12 dB at 60.5 GHz, so the typical corner's gain row passed (fault run of commit bc67ac0 against gain_tt). The band points read 10.0 and 11.0 dB at 57.5 and 63.5 GHz there, and 5.0 to 8.1 dB in band at the other corners. The fault is now judged by the band row at every corner.
+
 ## Trim
 
 **The trim range does not cover the process spread.** At 27 C and 1.8 V the conversion gain at one code is 3.2 dB below typical at ss and 2.4 dB above it at ff, nearly all from the npn13G2 corner (hbt wcs and bcs move the LNA by −3.1 and +3.2 dB, rsil and cap_cmim by 0.35 dB). The 16 dB target is not reached at ss even at code 15 (14.2 dB), and ff reaches 15.9 dB at code 0. A quadratic fit of gain against stage current (rms error 0.01 dB over two designs) puts the ss maximum near 15.6 dB at about twice the present top current, so no DAC law alone can trim ss to 16 dB. A stronger expansion in the mirror reference (emitter drop doubled, DAC range widened) was tried and rejected, because its first code steps grew to 0.78 dB against the 0.6 dB budget while ss still topped out at 14.8 dB. The range needed more chain gain or less npn13G2 corner sensitivity, which the retuned LNA gave (below).
@@ -140,7 +142,7 @@ Each entry is a failure met while building Pegarx, with its cause and the fix th
 
 **Crossed corners pin the trim.** With the npn13G2 slow against fast resistors and capacitors (85 C, 1.71 V) the trim reaches code 15 with a residual of -1.27 dB, and with the reverse (-20 C, 1.89 V) code 0 with +2.75 dB (`make crossed`). The networks balance the locked corners, where the npn13G2 and the capacitors move together, and detuning by the capacitor corner alone moves the LNA by more than the 4-bit current range covers. Every row still holds there, and the trim range is listed as open at those corners.
 
-**slow_hot fell below 15 dB of LNA S21 at the band edge.** With the balanced mixer and buffer the receiver drifts only -0.36 dB from slow_cold to slow_hot at one code, so with a 16 dB target both slow corners trimmed to code 7, where the LNA's own fall of about 2 dB from 27 to 85 C left its least S21 from 57 to 64 GHz at 14.87 dB at slow_hot (signoff run of commit d951aa6, stopped after the lna bench). The LNA reads 15.50 dB there at code 9 and 15.76 dB at code 10, so the target is now 16.5 dB, which puts ss at code 10 and tt and ff at code 7 from the trim runs of the same commit (14.87 and 17.04 dB at codes 4 and 12 for ss, 15.63 and 17.98 dB for tt, 15.52 and 18.20 dB for ff).
+**slow_hot fell below 15 dB of LNA S21 at the band edge.** With the balanced mixer and buffer the receiver drifts only -0.36 dB from slow_cold to slow_hot at one code, so with a 16 dB target both slow corners trimmed to code 7, where the LNA's own fall of about 2 dB from 27 to 85 C left its least S21 from 57 to 64 GHz at 14.87 dB at slow_hot (signoff run of commit d951aa6, stopped after the lna bench). The LNA reads 15.50 dB there at code 9 and 15.76 dB at code 10, so the target is now 16.5 dB. Run bc67ac0 trims ss to code 9 and tt and ff to code 6, each one below its interpolated code after the verify step, and slow_hot keeps 15.50 dB of LNA S21 across the band.
 
 **The trim is made once for each circuit and process.** Every bench point used to run its own trim, so one signoff run made 28 of them (eight conversion points, four lna, four model and twelve psrr points), although slow_cold and slow_hot, a corner at 1.89 V and the same corner in another bench all trim the same decks at 27 C and 1.8 V. The trim of a point is now kept beside the run's bench folders under a hash of everything its decks and measurement read, and every later point with the same hash waits for it and takes its code (pegarx/trim.py). A run then makes eleven trims, one each for ss, tt and ff and one for each mismatch sample.
 
