@@ -186,12 +186,12 @@ The review of the second and third landings found that the rows passed under nar
      - high
      - The supply-rejection bench fits its three tones over 80 ns instead of whole periods over 100 ns (design notes, Benches), the gain transients open their window 1 ns after the start at 0.5 ps, the production trim runs once for each circuit and process in a signoff run, the buffer's tails are one device a half, and the planted mixer fault is judged at tt alone.
      - CPU of run bc67ac0 and of ``bash .ci/run`` in a fresh clone (table below)
-     - Open. Run bc67ac0 took 133.3 CPU minutes and 23 min 34 s on 8 cores, against 90 CPU minutes and 25 minutes. The supply-rejection bench took 74.5 of them. Each of its twelve points holds an 85 ns transient at 0.8 ps (280 to 383 s of CPU), which costs about 0.8 ms an iteration at three to four iterations a time point, and neither a larger step (11 % less at 1.0 ps) nor fewer quiet npn13G2 instances moves that much (design notes, Benches). Meeting the budget needs a shorter supply-rejection transient than the comparison supports or fewer PSP devices evaluated at every iteration. Listed in signoff/pending (ci_budget).
+     - Open. Run bc67ac0 took 133.3 CPU minutes and 23 min 34 s on 8 cores, and ``bash .ci/run`` of commit c992d06 in a fresh clone with an empty HOME 140.7 CPU minutes and 26 min 40 s, against 90 CPU minutes and 25 minutes. The supply-rejection bench took 74.5 of them. Each of its twelve points holds an 85 ns transient at 0.8 ps (280 to 383 s of CPU), which costs about 0.8 ms an iteration at three to four iterations a time point, and neither a larger step (11 % less at 1.0 ps) nor fewer quiet npn13G2 instances moves that much (design notes, Benches). Meeting the budget needs a shorter supply-rejection transient than the comparison supports or fewer PSP devices evaluated at every iteration. Listed in signoff/pending (ci_budget).
 
 CPU time for SL-7
 -----------------
 
-CPU time of run bc67ac0 on an 8-core machine of this project, from ``bench_cpu_s`` of each point (the CPU of every ngspice run of that point) and from ``time`` around ``make signoff``. Run bc67ac0 judged the planted mixer fault at tt alone, which took 114 s. The fault is now judged by the band row at four corners, whose CPU the CI line holds.
+CPU time of run bc67ac0 on an 8-core machine of this project, from ``bench_cpu_s`` of each point (the CPU of every ngspice run of that point) and from ``time`` around ``make signoff``. Run bc67ac0 judged the planted mixer fault at tt alone, which took 114 s. The fault is now judged by the band row at four corners, which took 352 s of wall time in the CI of commit c992d06. In that CI the benches took 17.7 (conversion), 5.6 (lna), 74.6 (psrr) and 29.1 CPU minutes (model).
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +223,7 @@ CPU time of run bc67ac0 on an 8-core machine of this project, from ``bench_cpu_s
    * - whole ``bash .ci/run`` in a fresh clone with an empty HOME
      -
      -
-     - not measured on this commit yet
+     - 140.7 (26 min 40 s on 8 cores), commit c992d06, SIGNOFF PASS on both configurations
 
 The conversion points that took another point's trim took 87 to 168 s, and the three that made one 196 to 254 s. fast_cold runs twice, once as its own corner and once for the rows at 1.89 V, because its own supply is 1.89 V. A run makes eleven trims: one for each of ss, tt and ff and one for each mismatch sample.
 

@@ -49,7 +49,7 @@ Every figure below comes from run bc67ac0, the signoff run of commit bc67ac0 (`m
 
 The receiver noise figure is an estimate, because ngspice has no periodic noise analysis. Its single-sideband value, printed beside it, is 9.00 dB at slow_hot.
 
-lna_core passes the kit's DRC with no error and matches its schematic in LVS. Two planted faults (a missing via in the layout and a bypassed output damping network in the LNA) are caught in run bc67ac0. The third, a mixer input coil entered as 22 pH instead of 220 pH, was judged there by the typical corner's gain row, which the trim hid (12.12 dB at code 15), so it is now judged by the band row, where the patched circuit reads 5.0 to 10.0 dB at the four corners (design notes, Mixer, balun and buffer). The input P1dB and the band ripple are stretch rows, which signoff prints and which gate nothing. Items that are not built yet (the drawn core's current density and ground, each stage's mu to 200 GHz) and the trim at the crossed corners stand in signoff/pending, and `signoff run` prints that list.
+lna_core passes the kit's DRC with no error and matches its schematic in LVS. Two planted faults (a missing via in the layout and a bypassed output damping network in the LNA) are caught in run bc67ac0. The third, a mixer input coil entered as 22 pH instead of 220 pH, was judged there by the typical corner's gain row, which the trim hid (12.12 dB at code 15), so it is now judged by the band row, where the patched circuit reads 5.0 to 10.0 dB at the four corners (design notes, Mixer, balun and buffer). In `bash .ci/run` of commit c992d06 in a fresh clone with an empty HOME, every planted fault is caught and both configurations end in SIGNOFF PASS. That CI took 140.7 CPU minutes and 26 min 40 s on 8 cores, over the project's budget of 90 CPU minutes and 25 minutes, which stands open in signoff/pending (ci_budget). The input P1dB and the band ripple are stretch rows, which signoff prints and which gate nothing. Items that are not built yet (the drawn core's current density and ground, each stage's mu to 200 GHz) and the trim at the crossed corners stand in signoff/pending, and `signoff run` prints that list.
 
 Figures that no row holds, from runs on the same circuits: on transistors the receiver's input P1dB is −17.8 dBm at tt and −18.5 dBm at slow_cold (`make compression CORNER=tt,slow_cold` at commit bc67ac0), against −17.7 and −18.4 dBm from the model. The IF response after trim, at 1 and 1.5 GHz against 500 MHz, is in the datasheet (`make if-response`). At the crossed corners (`make crossed` at commit bc67ac0) the trim pins at code 15 and 0 where the npn13G2 corner runs opposite the resistor and capacitor corners, and the LNA's least S21 in band falls to 14.54 dB at 85 C with hbt wcs against res and cap bcs (signoff/pending), while the conversion gain stays at 13.35 dB or more across the band.
 
